@@ -1,0 +1,32 @@
+subgem input-referred noise
+.include ../cells/subgem.spice
+.include live_point.inc
+
+vsup vdd 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* 50 ohm differential source, one floating generator
+vsig gp gn dc 0 ac 1
+rsp gp inp 25
+rsn gn inn 25
+* dc path for the floating generator, far above the source impedance
+rdc gn 0 1g
+
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+
+* next stage
+clp outp 0 2p
+rlp outp 0 10k
+cln outn 0 2p
+rln outn 0 10k
+
+.control
+set num_threads=1
+noise v(outp,outn) vsig dec 50 2meg 40meg
+setplot noise2
+let total = inoise_total*1e6
+echo "input_uvrms = $&total"
+.endc
+.end

@@ -1,0 +1,40 @@
+subgem replica operating point against string current mismatch
+.include ../cells/subgem.spice
+.include live_point.inc
+
+vsup vdd 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+rsp inp 0 25
+rsn inn 0 25
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+clp outp 0 2p
+rlp outp 0 10k
+cln outn 0 2p
+rln outn 0 10k
+
+* extra current drawn from the string bottom, in steps of 1% of its 10 uA sink
+ibottom xdut.xrep.tap_b0 0 dc {sink_step*0.1u}
+.param sink_step = 0
+
+.control
+set num_threads=1
+foreach step -2 0 2
+  alterparam sink_step = $step
+  reset
+  op
+  let output_cm_mv = 1e3*((v(xdut.xrep.outa) + v(xdut.xrep.outb))/2 - v(xdut.xrep.mid))
+  let vsd_a = v(vreg) - v(xdut.xrep.outa)
+  let vsd_b = v(vreg) - v(xdut.xrep.outb)
+  let headroom_a = vsd_a - @m.xdut.xrep.xpa0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let headroom_b = vsd_b - @m.xdut.xrep.xpb0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let headroom_v = min(headroom_a, headroom_b)
+  let ceiling_a = v(xdut.gate) + @m.xdut.xrep.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth] - v(xdut.xrep.shift_a)
+  let ceiling_b = v(xdut.xrep.amp_diode) + @m.xdut.xrep.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth] - v(xdut.xrep.shift_b)
+  let input_margin_v = min(ceiling_a, ceiling_b)
+  let rail = v(vreg)
+  echo "sink $step %: rail $&rail V, output cm $&output_cm_mv mV from vc, pmos vsd - vdsat $&headroom_v V, amplifier input margin $&input_margin_v V"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+subgem high-pass section response inside the filter
+.include ../cells/subgem.spice
+.include live_point.inc
+
+vsup vdd 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* 50 ohm differential source
+vsigp gp 0 dc 0 ac 0.5
+vsign gn 0 dc 0 ac -0.5
+rsp gp inp 25
+rsn gn inn 25
+
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+
+* next stage
+clp outp 0 2p
+rlp outp 0 10k
+cln outn 0 2p
+rln outn 0 10k
+
+.control
+set num_threads=1
+ac dec 400 200k 20meg
+* v1/vin of a high-pass biquad has a phase of 90 deg and a magnitude of q at f0
+let section = (v(xdut.n1p) - v(xdut.n1n))/(v(inp) - v(inn))
+let section_phase = 180*cph(section)/pi
+let section_mag = abs(section)
+meas ac t_f0 when section_phase=90
+meas ac section_q find section_mag at=t_f0
+let section_f0_mhz = t_f0/1e6
+echo "section_f0_mhz = $&section_f0_mhz"
+.endc
+.end

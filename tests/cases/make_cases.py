@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+WRITER = "written by tests/cases/make_cases.py"
+
+LOW_POLE = 1e6
+HIGH_POLE = 50e6
+TONE = 10e6
+TONE_PEAK = 0.15
+TONE_GAIN = 0.5
+HD3 = 0.01
+
+
+def header(title, plotname, is_complex, names, npoints):
+    lines = [f"Title: {title}, {WRITER}",
+             f"Plotname: {plotname}",
+             f"Flags: {'complex' if is_complex else 'real'}",
+             f"No. Variables: {len(names)}",
+             f"No. Points: {npoints}",
+             "Variables:"]
+    kinds = {"frequency": "frequency", "time": "time"}
+    lines += [f"\t{i}\t{name}\t{kinds.get(name, 'voltage')}" for i, name in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def ascii_plot(title, plotname, vectors):
+    names = list(vectors)
+    data = np.array([vectors[name] for name in names]).T
+    is_complex = np.iscomplexobj(data)
+    text = header(title, plotname, is_complex, names, len(data)) + "Values:\n"
+    for index, row in enumerate(data):
+        cells = [f"{v.real:.15e},{v.imag:.15e}" if is_complex else f"{v:.15e}" for v in row]
+        text += f" {index}\t" + "\n\t".join(cells) + "\n\n"
+    return text.encode("latin-1")
+
+
+def binary_plot(title, plotname, vectors):
+    names = list(vectors)
+    data = np.array([vectors[name] for name in names]).T
+    is_complex = np.iscomplexobj(data)
+    text = header(title, plotname, is_complex, names, len(data)) + "Binary:\n"
+    if is_complex:
+        flat = np.empty(data.shape + (2,))
+        flat[..., 0], flat[..., 1] = data.real, data.imag
+    else:
+        flat = data
+    return text.encode("latin-1") + flat.astype("<f8").tobytes()
+
+
+def two_pole(frequency, low=LOW_POLE, high=HIGH_POLE):
+    s = 1j * frequency
+    return (s / low) / (1 + s / low) / (1 + s / high)
+
+
+def notch(frequency, centre=10e6, q=0.7):
+    x = 1j * frequency / centre
+    return (1 + x * x) / (1 + x / q + x * x)
+
+
+def ac_vectors(frequency, gain, drop=()):
+    vin = np.full(len(frequency), 0.5 + 0.5j)
+    vectors = {"frequency": frequency.astype(complex),
+               "v(inp)": 0.6 + vin / 2, "v(inn)": 0.6 - vin / 2,
+               "v(outp)": 0.2 + gain * vin / 2, "v(outn)": 0.2 - gain * vin / 2}
+    for name in drop:
+        del vectors[name]
+    return vectors
+
+
+def tone_vectors(cycles, seed):
+    rng = np.random.default_rng(seed)
+    period = 1 / TONE
+    steps = rng.uniform(0.1, 1.0, int(cycles * period / 0.4e-9) + 100) * 1e-9
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= cycles * period]
+    phase = 2 * np.pi * TONE * time
+    vin = TONE_PEAK * np.sin(phase + 0.3)
+    vout = TONE_GAIN * TONE_PEAK * (np.sin(phase + 0.1) + HD3 * np.sin(3 * phase + 1.0))
+    return {"time": time,
+            "v(inp)": 0.9 + vin / 2, "v(inn)": 0.9 - vin / 2,
+            "v(outp)": 1.7 + vout / 2 + 0.002 * np.sin(2 * phase) ** 2,
+            "v(outn)": 1.7 - vout / 2 + 0.002 * np.sin(2 * phase) ** 2}
+
+
+def cases():
+    grid = np.logspace(5, 9, 201)
+    band = ac_vectors(grid, two_pole(grid))
+    reverse = {name: value[::-1] for name, value in band.items()}
+    title = "two-pole band, high-pass 1 MHz and low-pass 50 MHz"
+    out = {}
+    out["two_pole.raw"] = ascii_plot(title, "AC Analysis", band)
+    out["two_pole_descending.raw"] = binary_plot(title + ", descending", "AC Analysis", reverse)
+    out["two_pole_with_op.raw"] = (
+        ascii_plot("operating point", "Operating Point",
+                   {"v(outp)": np.array([1.7]), "v(outn)": np.array([1.7])})
+        + binary_plot(title, "AC Analysis", band))
+    out["notch.raw"] = ascii_plot("notch at 10 MHz, no passband", "AC Analysis",
+                                  ac_vectors(grid, notch(grid)))
+    out["low_pass_only.raw"] = ascii_plot("low-pass 50 MHz, no lower edge", "AC Analysis",
+                                          ac_vectors(grid, 1 / (1 + 1j * grid / HIGH_POLE)))
+    out["high_pass_only.raw"] = ascii_plot("high-pass 1 MHz, no upper edge", "AC Analysis",
+                                           ac_vectors(grid, 1 / (1 + LOW_POLE / (1j * grid))))
+    out["missing_vector.raw"] = ascii_plot(title + ", v(inn) left out", "AC Analysis",
+                                           ac_vectors(grid, two_pole(grid), drop=("v(inn)",)))
+    for name, low, high in (("drift_ref.raw", 1.00, 1.00), ("drift_cold.raw", 1.03, 0.99),
+                            ("drift_hot.raw", 0.98, 1.05)):
+        response = two_pole(grid, LOW_POLE * low, HIGH_POLE * high)
+        out[name] = binary_plot(f"two-pole band, poles scaled {low} and {high}", "AC Analysis",
+                                ac_vectors(grid, response))
+
+    ascii_case = out["two_pole.raw"]
+    out["truncated_ascii.raw"] = ascii_case[:len(ascii_case) * 2 // 3]
+    out["garbled_ascii.raw"] = ascii_case.replace(b"\t1.000000000000000e+05,", b"\t1.0000x0000000000e+05,", 1)
+    binary_case = out["two_pole_descending.raw"]
+    out["truncated_binary.raw"] = binary_case[:len(binary_case) - 500]
+    out["garbled_binary.raw"] = binary_case.replace(b"No. Points: 201", b"No. P\x07ints: 601", 1)
+    out["count_mismatch_ascii.raw"] = ascii_case.replace(b"No. Points: 201", b"No. Points: 202", 1)
+    out["extra_data_binary.raw"] = binary_case + bytes(16)
+
+    out["tone.raw"] = binary_plot("10 MHz tone, gain 0.5, third harmonic -40 dBc, uneven steps",
+                                  "Transient Analysis", tone_vectors(6, 1))
+    out["tone_ascii.raw"] = ascii_plot("10 MHz tone, gain 0.5, third harmonic -40 dBc, uneven steps",
+                                       "Transient Analysis", tone_vectors(5, 2))
+    out["tone_short.raw"] = binary_plot("10 MHz tone, 2.5 cycles only", "Transient Analysis",
+                                        tone_vectors(2.5, 3))
+    return out
+
+
+def main(folder=HERE):
+    for name, blob in cases().items():
+        with open(os.path.join(folder, name), "wb") as handle:
+            handle.write(blob)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
