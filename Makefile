@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/subgem.toml
 
-.PHONY: sim check test signoff venv section replica-op gm-mismatch crossings clean
+.PHONY: sim check test signoff venv review section replica-op gm-mismatch trim-supply open-trim clean
 
 venv: $(VENV)/.done
 $(VENV)/.done:
@@ -29,6 +29,28 @@ signoff: venv
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# runs kept outside sign-off, recorded in doc/design_review.rst
+review: section replica-op gm-mismatch trim-supply open-trim
+
+section: venv
+	$(SIM) section_lf --corner tt
+
+replica-op: venv
+	$(SIM) replica_op --corner tt
+	$(SIM) replica_op --corner fast_hot
+	grep '^sink' build/signoff/subgem.sim.replica_op/spec/replica_op/fast_hot/run.log
+	$(SIM) replica_op --corner slow_cold
+	grep '^sink' build/signoff/subgem.sim.replica_op/spec/replica_op/slow_cold/run.log
+
+gm-mismatch: venv
+	$(SIM) gm --corner tt --samples 10
+
+trim-supply: venv
+	for code in 0 4 7; do $(SIM) supply --corner tt --at trim_code=$$code; done
+
+open-trim: venv
+	$(SIM) ac --corner tt --samples 0 --at trim_series=1e15
 
 clean:
 	rm -rf build

@@ -3,9 +3,15 @@ subgem ac response
 .include live_point.inc
 
 vsup vdd 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+
+* trim pins at code 100 through trim_series, which a run may raise to leave them open
+.param trim_series = 1k
+vtrim2 trim2_drive 0 {vdd}
+vtrim1 trim1_drive 0 0
+vtrim0 trim0_drive 0 0
+rtrim2 trim2_drive trim2 {trim_series}
+rtrim1 trim1_drive trim1 {trim_series}
+rtrim0 trim0_drive trim0 {trim_series}
 
 * 50 ohm differential source
 vsigp gp 0 dc 0 ac 0.5

@@ -50,6 +50,16 @@ vrt_outn routn routn_hold 0
 .control
 set num_threads=1
 
+* regulated pair at the corner's own supply
+op
+let rail_nominal = v(vreg)
+echo "regulated_rail_v = $&rail_nominal"
+destroy
+ac lin 1 1k 1k
+let gm_nominal = real(i(vrt_outn) - i(vrt_outp))*1e6
+echo "regulated_gm_us = $&gm_nominal"
+destroy
+
 * unregulated rail 1.2 to 1.8 V
 let rail_points = 13
 let rail_v = vector(rail_points)*0.05 + 1.2

@@ -47,6 +47,12 @@ let ix1 = i(vprobe)
 let bridge1 = v(xrep.outa) - v(xrep.outb)
 let rail1 = v(vreg)
 
+* with the loop open at the gate, vreg/gate is the pass gm into the rail impedance
+let rail_db = db(v(vreg)/v(gate))
+meas ac t_rail_dc find rail_db at=1k
+let rail_corner_db = t_rail_dc - 3
+meas ac t_rail_pole when rail_db=rail_corner_db fall=1
+
 alterparam probe_voltage = 0
 reset
 ac dec 40 1k 1g
@@ -64,9 +70,13 @@ meas ac t_bridge find bridge_ratio at=1k
 meas ac t_dc find loop_db at=1k
 let phase_margin_deg = 180 + t_phase
 let unity_gain_mhz = t_unity/1e6
+let rail_pole_mhz = ac1.t_rail_pole/1e6
+let crossover_ratio = t_unity/ac1.t_rail_pole
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "bridge_gain = $&t_bridge"
 echo "loop_dc_db = $&t_dc"
+echo "rail_pole_mhz = $&rail_pole_mhz"
+echo "crossover_ratio = $&crossover_ratio"
 .endc
 .end

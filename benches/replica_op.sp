@@ -20,6 +20,10 @@ ibottom xdut.xrep.tap_b0 0 dc {sink_step*0.1u}
 
 .control
 set num_threads=1
+let least_headroom = 10
+let least_margin = 10
+let largest_cm = 0
+let tap_voltage = 0
 foreach step -2 0 2
   alterparam sink_step = $step
   reset
@@ -34,7 +38,18 @@ foreach step -2 0 2
   let ceiling_b = v(xdut.xrep.amp_diode) + @m.xdut.xrep.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth] - v(xdut.xrep.shift_b)
   let input_margin_v = min(ceiling_a, ceiling_b)
   let rail = v(vreg)
-  echo "sink $step %: rail $&rail V, output cm $&output_cm_mv mV from vc, pmos vsd - vdsat $&headroom_v V, amplifier input margin $&input_margin_v V"
+  let tap_mv = 1e3*(v(xdut.xrep.ina) - v(xdut.xrep.inb))
+  let least_headroom = min(least_headroom, headroom_v)
+  let least_margin = min(least_margin, input_margin_v)
+  let largest_cm = max(largest_cm, abs(output_cm_mv))
+  if $step = 0
+    let tap_voltage = tap_mv
+  end
+  echo "sink $step %: rail $&rail V, tap voltage $&tap_mv mV, output cm $&output_cm_mv mV from vc, pmos vsd - vdsat $&headroom_v V, amplifier input margin $&input_margin_v V"
 end
+echo "replica_headroom_v = $&least_headroom"
+echo "amplifier_margin_v = $&least_margin"
+echo "replica_cm_offset_mv = $&largest_cm"
+echo "tap_voltage_mv = $&tap_voltage"
 .endc
 .end

@@ -3,9 +3,15 @@ subgem upper edge against chip supply
 .include live_point.inc
 
 vsup vdd 0 2.5
-vtrim2 trim2 0 2.5
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+
+* trim pins driven to the code's levels through 1 kohm
+.param trim_code = 4
+etrim2 trim2_drive 0 vdd 0 {floor(trim_code/4)}
+etrim1 trim1_drive 0 vdd 0 {floor(trim_code/2) - 2*floor(trim_code/4)}
+etrim0 trim0_drive 0 vdd 0 {trim_code - 2*floor(trim_code/2)}
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
 
 * 50 ohm differential source
 vsigp gp 0 dc 0 ac 0.5
@@ -27,7 +33,6 @@ set num_threads=1
 ac dec 100 100k 1g
 write ac_2v5.raw v(inp) v(inn) v(outp) v(outn)
 alter vsup dc=5.0
-alter vtrim2 dc=5.0
 ac dec 100 100k 1g
 write ac_5v0.raw v(inp) v(inn) v(outp) v(outn)
 .endc

@@ -1,4 +1,3 @@
-* bias: beta multiplier, vgs/r current and start-up
 .subckt bias vdd vss vbn vbp vbr
 
 * beta multiplier, pmos side

@@ -1,4 +1,3 @@
-* buffer: pmos source follower with its current source
 .subckt buffer vdd vss in out vbp
 
 * current source
