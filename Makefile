@@ -34,7 +34,7 @@ check: test signoff
 review: section replica-op gm-mismatch trim-supply open-trim
 
 section: venv
-	$(SIM) section_lf --corner tt
+	for corner in tt slow_cold fast_hot; do $(SIM) section_lf --corner $$corner; done
 
 replica-op: venv
 	$(SIM) replica_op --corner tt

@@ -24,11 +24,11 @@ rln outn 0 10k
 .control
 set num_threads=1
 ac dec 400 200k 20meg
-* v1/vin of a high-pass biquad has a phase of 90 deg and a magnitude of q at f0
+* v1/vin of a high-pass biquad is 90 deg from its low-frequency phase of 180 deg, with a magnitude of q, at f0
 let section = (v(xdut.n1p) - v(xdut.n1n))/(v(inp) - v(inn))
-let section_phase = 180*cph(section)/pi
+let phase_turn = abs(180*ph(section)/pi)
 let section_mag = abs(section)
-meas ac t_f0 when section_phase=90
+meas ac t_f0 when phase_turn=90
 meas ac section_q find section_mag at=t_f0
 let section_f0_mhz = t_f0/1e6
 echo "section_f0_mhz = $&section_f0_mhz"

@@ -1,4 +1,4 @@
 Section Q moves with output conductance at the corners
 ======================================================
 
-At ff, 125 C the Q of both sections fell to 0.84 and the upper 1 dB edge to 34.9 MHz with the buffers in place; at ss, -40 C the Q rose to 1.09. Found by simulation: with the unit gm held at 385 uS, the output conductance of a 0.35 um unit grows from 14 uS (ss, -40 C) to 33 uS (ff, 125 C), and the fixed width of the cross pairs cancels it only at tt, leaving -19 to +99 uS of net damping per section. Not fixed in this cut; holding Q across the corners needs a control that follows the output conductance, such as a separately regulated rail for the cross pairs.
+With the unit gm held at 385 uS by the loop, the high-pass Q is 1.027 at tt but 0.841 at fast_hot and 1.092 at slow_cold (``make section``), and the lower edge of the sign-off run reaches 2.608 MHz at fast_hot against its 2.5 MHz limit. The output conductance of a 0.35 um unit grows with temperature and with the fast corner, and the fixed width of the cross pairs cancels it only at tt, so the net damping of each node follows the corner. Not fixed in this cut. Holding Q across the corners needs a cancellation that follows the output conductance, such as a separately regulated rail for the cross pairs.
