@@ -15,15 +15,8 @@ class EdgeError(ValueError):
     pass
 
 
-def locate(path):
-    base = os.environ.get("SIGNOFF_DIR")
-    if base and not os.path.isabs(path):
-        return os.path.join(base, path)
-    return path
-
-
 def response(path):
-    plot = rawfile.find(locate(path), VECTORS)
+    plot = rawfile.find(rawfile.locate(path), VECTORS)
     frequency = np.real(plot["frequency"])
     vin = plot["v(inp)"] - plot["v(inn)"]
     if np.any(vin == 0):
@@ -112,8 +105,7 @@ def main(argv=None):
     except (rawfile.RawFileError, EdgeError) as error:
         print(f"edges.py: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    rawfile.print_figures(figures)
     return 0
 
 

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 HEADER_KEYS = {"title", "date", "command", "option", "plotname", "flags",
@@ -169,3 +171,15 @@ def find(path, names):
         if all(name in plot for name in names):
             return plot
     raise RawFileError(f"{path}: no plot holds all of {', '.join(names)}")
+
+
+def locate(path):
+    base = os.environ.get("SIGNOFF_DIR")
+    if base and not os.path.isabs(path):
+        return os.path.join(base, path)
+    return path
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

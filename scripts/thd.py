@@ -17,13 +17,6 @@ class ThdError(ValueError):
     pass
 
 
-def locate(path):
-    base = os.environ.get("SIGNOFF_DIR")
-    if base and not os.path.isabs(path):
-        return os.path.join(base, path)
-    return path
-
-
 def tones(time, signal, frequency, count):
     phase = 2j * np.pi * frequency * time
     return [2 * abs(np.mean(signal * np.exp(-k * phase))) for k in range(1, count + 1)]
@@ -56,7 +49,7 @@ def analyse(time, vout, vin, frequency, cycles, name="record"):
 
 
 def thd(path, frequency, cycles):
-    plot = rawfile.find(locate(path), VECTORS)
+    plot = rawfile.find(rawfile.locate(path), VECTORS)
     if plot.complex:
         raise ThdError(f"{path}: plot {plot.name!r} is complex, a transient was expected")
     return analyse(plot["time"], plot["v(outp)"] - plot["v(outn)"],
@@ -74,8 +67,7 @@ def main(argv=None):
     except (rawfile.RawFileError, ThdError) as error:
         print(f"thd.py: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    rawfile.print_figures(figures)
     return 0
 
 
