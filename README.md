@@ -80,7 +80,7 @@ Every figure below is from the schematic (transistor netlist with junction areas
 | Upper edge, model against transistors | ≤ 3% | not built | |
 | IM3 on the model (stretch) | ≤ −45 dBc | not built | |
 
-The MIM total is 117.7 pF (58,825 µm²), of which the high-pass section holds 82.2 pF.
+The MIM total, summed over the cells' capacitors at the kit's 2 fF/µm², is 117.7 pF (58,825 µm²), of which the high-pass section holds 82.2 pF.
 
 ## Use
 
@@ -90,7 +90,7 @@ The MIM total is 117.7 pF (58,825 µm²), of which the high-pass section holds 8
 | `make check` | runs the tests of the measurement scripts, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make review` | the runs kept outside sign-off for the design review, recorded in doc/design_review.rst |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest (installed from PyPI into build/venv by the Makefile), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. The whole sign-off run took 2 minutes on 8 cores.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest (installed from PyPI into build/venv by the Makefile), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 3 min 13 s, of which the spec check of the sign-off run took 173 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
