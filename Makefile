@@ -37,11 +37,10 @@ section: venv
 	for corner in tt slow_cold fast_hot; do $(SIM) section_lf --corner $$corner; done
 
 replica-op: venv
-	$(SIM) replica_op --corner tt
-	$(SIM) replica_op --corner fast_hot
-	grep '^sink' build/signoff/subgem.sim.replica_op/spec/replica_op/fast_hot/run.log
-	$(SIM) replica_op --corner slow_cold
-	grep '^sink' build/signoff/subgem.sim.replica_op/spec/replica_op/slow_cold/run.log
+	for corner in tt fast_hot slow_cold; do \
+	  $(SIM) replica_op --corner $$corner; \
+	  grep '^sink' build/signoff/subgem.sim.replica_op/spec/replica_op/$$corner/run.log; \
+	done
 
 gm-mismatch: venv
 	$(SIM) gm --corner tt --samples 10
