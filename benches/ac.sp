@@ -19,7 +19,7 @@ vsign gn 0 dc 0 ac -0.5
 rsp gp inp 25
 rsn gn inn 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
 
 * next stage
 clp outp 0 2p

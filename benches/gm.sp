@@ -8,7 +8,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 rsp inp 0 25
 rsn inn 0 25
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
 clp outp 0 2p
 rlp outp 0 10k
 cln outn 0 2p

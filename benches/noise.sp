@@ -14,7 +14,7 @@ rsn gn inn 25
 * dc path for the floating generator, far above the source impedance
 rdc gn 0 1g
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
 
 * next stage
 clp outp 0 2p

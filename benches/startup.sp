@@ -12,7 +12,7 @@ vtrim0 trim0 0 0
 rsp inp 0 25
 rsn inn 0 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
 
 * next stage
 clp outp 0 2p
@@ -25,7 +25,7 @@ xprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 p
 vprobe vprobe_top probe 0
 vprobe_bias vprobe_top 0 1.5
 
-.save v(vdd) v(vreg) i(vsup) i(vprobe) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xlf.n2p) v(xdut.xlf.n2n) v(xdut.xhf.n1p) v(xdut.xhf.n1n)
+.save v(vdd) v(vreg) v(vq) i(vsup) i(vprobe) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.xlf.n2p) v(xdut.xlf.n2n) v(xdut.xhf.n1p) v(xdut.xhf.n1n)
 .control
 set num_threads=1
 
@@ -33,6 +33,7 @@ set num_threads=1
 * the transient starts from its own operating point at zero supply, where nodesets cannot hold a node
 op
 let rail_op = v(vreg)
+let vq_op = v(vq)
 let iref_op = i(vprobe)
 let nodes_op = vector(8)
 let nodes_op[0] = v(xdut.n1p)
@@ -47,6 +48,7 @@ let nodes_op[7] = v(xdut.xhf.n1n)
 tran 2n 10u
 let rail_err = abs(v(vreg) - op1.rail_op)/op1.rail_op
 let iref_err = abs(i(vprobe) - op1.iref_op)/abs(op1.iref_op)
+let vq_err = abs(v(vq) - op1.vq_op)/op1.vq_op
 let last = length(time) - 1
 
 * a record that does not end at the live point fails the row
@@ -55,6 +57,12 @@ if rail_err[last] < 0.01
   let rail_settle_us = t_rail*1e6
 else
   let rail_settle_us = 1000
+end
+if vq_err[last] < 0.01
+  meas tran t_vq when vq_err=0.01 fall=last
+  let vq_settle_us = t_vq*1e6
+else
+  let vq_settle_us = 1000
 end
 if iref_err[last] < 0.05
   meas tran t_bias when iref_err=0.05 fall=last
@@ -77,11 +85,14 @@ let node_error_mv = vecmax(abs(nodes_end - op1.nodes_op))*1e3
 
 meas tran rail_peak_v max v(vreg)
 meas tran rail_v avg v(vreg) from=9u to=10u
+meas tran vq_peak_v max v(vq)
+meas tran vq_v avg v(vq) from=9u to=10u
 meas tran supply_a avg i(vsup) from=9u to=10u
 let vdd_end = v(vdd)[last]
 let power_mw = -supply_a*vdd_end*1e3
 echo "rail_settle_us = $&rail_settle_us"
 echo "bias_settle_us = $&bias_settle_us"
+echo "vq_settle_us = $&vq_settle_us"
 echo "node_error_mv = $&node_error_mv"
 echo "power_mw = $&power_mw"
 .endc

@@ -1,10 +1,11 @@
-.subckt subgem vdd vss inp inn outp outn trim0 trim1 trim2 vreg
+.subckt subgem vdd vss inp inn outp outn trim0 trim1 trim2 vreg vq
 xbias vdd vss vbn vbp vbr bias
-xrep vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 replica
+xrep vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 vc qdrive_a qdrive_b qref_a qref_b prebias replica
 xpass vdd vss gate vreg pass
+xq vdd vss vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qgate qgate qtune
 
-xlf inp inn n1p n1n vreg vss biquad_lf
-xhf n1p n1n n2p n2n vreg vss biquad_hf
+xlf inp inn n1p n1n vreg vq vss biquad_lf
+xhf n1p n1n n2p n2n vreg vq vss biquad_hf
 
 xbufp vdd vss n2p outp vbp buffer
 xbufn vdd vss n2n outn vbp buffer
@@ -16,7 +17,13 @@ cwn2p n2p vss 10f
 cwn2n n2n vss 10f
 cwgate gate vss 10f
 cwvreg vreg vss 100f
+cwvq vq vss 50f
 cwvbn vbn vss 50f
 cwvbp vbp vss 50f
 cwvbr vbr vss 50f
+cwvc vc vss 20f
+cwqdrive_a qdrive_a vss 20f
+cwqdrive_b qdrive_b vss 20f
+cwqref_a qref_a vss 20f
+cwqref_b qref_b vss 20f
 .ends subgem
