@@ -1,74 +1,139 @@
 .subckt qtune vdd vss vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qamp qgate
 
-* q replica, four copies of a biquad_lf node 2 in parallel
+* q replica, eight copies of a biquad_lf node 2 in parallel
+* eight copies hold the replica's offset share of each edge near 2% sigma at 0.3 mW a copy
 * drive units at vc plus and minus 9.8 mV, so the node pair shows its dc gain against the tap ratio of ten
 xdrva0n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrva0p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvb0n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvb0p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrva1n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrva1p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvb1n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvb1p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrva2n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrva2p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvb2n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvb2p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrva3n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrva4n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrva5n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrva6n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrva7n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrva0p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrva1p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrva2p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrva3p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrva4p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrva5p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrva6p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrva7p qa qdrive_a vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb0n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb1n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb2n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrvb3n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb4n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb5n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb6n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb7n qb qdrive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrvb0p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb1p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb2p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrvb3p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb4p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb5p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb6p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvb7p qb qdrive_b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * self pairs, as the filter's
 xsa0n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-xsa0p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsb0n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-xsb0p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsa1n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-xsa1p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsb1n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-xsb1p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsa2n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-xsa2p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsb2n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-xsb2p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsa3n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsa4n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsa5n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsa6n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsa7n qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsa0p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa1p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa2p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsa3p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa4p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa5p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa6p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa7p qa qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb0n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb1n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb2n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
 xsb3n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb4n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb5n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb6n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb7n qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.94 l=0.35 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xsb0p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb1p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb2p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsb3p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb4p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb5p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb6p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb7p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * fixed cross pairs, as the filter's node 2
 xxa0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa0p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb0p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 xxa1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa1p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb1p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 xxa2n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa2p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb2p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 xxa3n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxa4n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxa5n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxa6n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxa7n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxa0p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxa1p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxa2p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 xxa3p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxa4p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxa5p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxa6p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxa7p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxb3n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb4n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb5n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb6n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb7n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxb0p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb1p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb2p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 xxb3p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb4p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb5p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb6p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xxb7p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 * tuning cross pairs on vq, as the filter's node 2
 xta0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-xta0p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xtb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-xtb0p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xta1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-xta1p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xtb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-xtb1p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xta2n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-xta2p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xtb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
-xtb2p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xta3n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xta4n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xta5n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xta6n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xta7n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xta0p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xta1p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xta2p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xta3p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xta4p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xta5p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xta6p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xta7p qa qb vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 xtb3n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb4n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb5n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb6n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb7n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xtb0p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb1p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb2p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xtb3p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb4p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb5p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb6p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtb7p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * level shift into the amplifier's input range
 * bulk at source, the replica's follower size
