@@ -56,13 +56,13 @@ rln_top outn_top 0 10k
 
 * steer both operating points to the regulated branch
 .nodeset v(vreg)=1.28 v(gate)={vdd-1.15} v(amp_out)={vdd-1.15} v(vq)=1.28 v(qgate)={vdd-1.3} v(qamp)={vdd-1.3}
-.nodeset v(xrep.prebias)=0 v(xrep.detect)=0 v(xrep.release)={vdd} v(xrep.copy_gate)={vdd}
+.nodeset v(prebias)=0 v(xrep.detect)=0 v(xrep.release)={vdd} v(xrep.copy_gate)={vdd}
 .nodeset v(xrep.hysteresis)={vdd} v(xrep.amp_diode)={vdd-1.15}
-.nodeset v(xrep.outa)=0.57 v(xrep.outb)=0.57 v(xrep.mid)=0.7
+.nodeset v(xrep.outa)=0.57 v(xrep.outb)=0.57 v(vc)=0.7
 .nodeset v(vreg_top)=1.28 v(xdut.gate)={vdd-1.15} v(vq_top)=1.28 v(xdut.qgate)={vdd-1.3}
-.nodeset v(xdut.xrep.prebias)=0 v(xdut.xrep.detect)=0 v(xdut.xrep.release)={vdd} v(xdut.xrep.copy_gate)={vdd}
+.nodeset v(xdut.prebias)=0 v(xdut.xrep.detect)=0 v(xdut.xrep.release)={vdd} v(xdut.xrep.copy_gate)={vdd}
 .nodeset v(xdut.xrep.hysteresis)={vdd} v(xdut.xrep.amp_diode)={vdd-1.15}
-.nodeset v(xdut.xrep.outa)=0.57 v(xdut.xrep.outb)=0.57 v(xdut.xrep.mid)=0.7
+.nodeset v(xdut.xrep.outa)=0.57 v(xdut.xrep.outb)=0.57 v(xdut.vc)=0.7
 
 .control
 set num_threads=1

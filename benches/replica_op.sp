@@ -28,7 +28,7 @@ foreach step -2 0 2
   alterparam sink_step = $step
   reset
   op
-  let output_cm_mv = 1e3*((v(xdut.xrep.outa) + v(xdut.xrep.outb))/2 - v(xdut.xrep.mid))
+  let output_cm_mv = 1e3*((v(xdut.xrep.outa) + v(xdut.xrep.outb))/2 - v(xdut.vc))
   let vsd_a = v(vreg) - v(xdut.xrep.outa)
   let vsd_b = v(vreg) - v(xdut.xrep.outb)
   let headroom_a = vsd_a - @m.xdut.xrep.xpa0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
