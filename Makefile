@@ -5,8 +5,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/subgem.toml
+# a python with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: sim check test signoff venv review section replica-op gm-mismatch trim-supply open-trim clean
+.PHONY: sim check test signoff venv layout layout-plot review section replica-op gm-mismatch trim-supply open-trim clean
 
 venv: $(VENV)/.done
 $(VENV)/.done:
@@ -21,7 +23,14 @@ sim: venv
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/biquad_hf.py build/layout/biquad_hf.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/biquad_hf.gds doc/biquad_hf_layout.png
+
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
