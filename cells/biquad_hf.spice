@@ -115,11 +115,4 @@ xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
 xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
 xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
 xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-
-* wire load estimates
-cwn1p n1p vss 10f
-cwn1n n1n vss 10f
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwvq vq vss 5f
 .ends biquad_hf

@@ -4,7 +4,7 @@ xrep vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 replica
 xpass vdd vss gate vreg pass
 
 xlf inp inn n1p n1n vreg vss biquad_lf
-xhf n1p n1n n2p n2n vreg vss biquad_hf
+xhf n1p n1n n2p n2n vreg vreg vss biquad_hf
 
 xbufp vdd vss n2p outp vbp buffer
 xbufn vdd vss n2n outn vbp buffer
