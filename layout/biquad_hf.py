@@ -121,7 +121,7 @@ class Painter:
         self.rect("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-# rules used below, in um
+# drawing constants, in um
 LICON, LICON_PITCH = 0.17, 0.36
 MCON, MCON_PITCH = 0.17, 0.36
 SD = 0.29                      # contacted source or drain beside a gate
@@ -145,6 +145,7 @@ class Tier:
         self.yn1 = self.yn0 + wn
         self.gate = self.yn1 + 0.33          # gate contact, bottom of the cut
         self.dummy_gate = self.gate + 0.54   # pfet dummy gate contact
+        # Magic wants 0.235 um from a poly contact to P diffusion (licon.9 with psdm.5a)
         self.yp0 = self.dummy_gate + 0.42
         self.yp1 = self.yp0 + wp
         self.ntap = self.yp1 + 0.33
@@ -175,7 +176,6 @@ def sd_contacts(paint, x, y0, y1):
     low = min(y0, bottom - 0.08)
     high = max(y1, bottom + (n - 1) * 0.34 + LICON + 0.08)
     paint.rect("li", x, low, x + LICON, high)
-    return low, high
 
 
 def column(paint, tier, xc, length, wn, wp, flip, dummy=False,
