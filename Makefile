@@ -5,13 +5,15 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/subgem.toml
+# the venv holds the klayout module
+KLAYOUT_PYTHON ?= $(VENV)/bin/python
 
-.PHONY: sim check test signoff venv review section replica-op gm-mismatch trim-supply open-trim clean
+.PHONY: sim check test signoff venv layout layout-plot review section replica-op gm-mismatch trim-supply open-trim clean
 
 venv: $(VENV)/.done
 $(VENV)/.done:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet numpy pytest
+	$(VENV)/bin/pip install --no-cache-dir --quiet numpy pytest klayout
 	touch $@
 
 sim: venv
@@ -21,7 +23,13 @@ sim: venv
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+layout: venv
+	$(KLAYOUT_PYTHON) layout/biquad_hf.py build/layout/biquad_hf.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/biquad_hf.gds doc/biquad_hf_layout.png
+
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
