@@ -5,8 +5,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/subgem.toml
+CROSS := signoff sim signoff/review/crossings.toml
+REVIEW := build/review
+CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: sim check test signoff venv review section replica-op gm-mismatch trim-supply open-trim clean
+.PHONY: sim check test signoff venv review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings clean
 
 venv: $(VENV)/.done
 $(VENV)/.done:
@@ -50,6 +53,54 @@ trim-supply: venv
 
 open-trim: venv
 	$(SIM) ac --corner tt --samples 0 --at trim_series=1e15
+
+# a recorded run may miss its rows, but one that gives no figures fails the target
+RECORD = status=0; mkdir -p $(REVIEW); record() { \
+	  log=$$1; shift; "$$@" 2>&1 | tee $$log; \
+	  if [ $${PIPESTATUS[0]} -gt 1 ] || grep -q "not measured\|runs failed" $$log; then status=1; fi; }
+
+mismatch30: venv
+	@$(RECORD); for corner in tt slow_cold fast_hot; do \
+	  out=$(REVIEW)/mismatch30_$$corner; \
+	  echo "== ac at $$corner, 30 samples"; \
+	  record $$out.log $(SIM) ac --corner $$corner --samples 30 -j 2 --out $$out; \
+	  python3 scripts/review.py spread $$out --bench ac --corner $$corner --samples 30 \
+	    --config signoff/subgem.toml --row lower_edge --row upper_edge --show rail_v || status=1; \
+	done; exit $$status
+
+crossings: venv
+	@$(RECORD); out=$(REVIEW)/crossings; \
+	for setting in slow_cold:5.0 fast_hot:2.5; do \
+	  corner=$${setting%:*}; vdd=$${setting#*:}; \
+	  echo "== shortest bench of each block at $$corner, $$vdd V"; \
+	  record $$out.$$corner.log $(CROSS) ac section_lf loop startup replica_op --corner $$corner \
+	    --at vdd=$$vdd --samples 0 -j 2 --out $$out.$$corner; \
+	  echo "== trim codes at $$corner, $$vdd V"; \
+	  record $$out.trim_$$corner.log $(CROSS) ac --corner $$corner --at vdd=$$vdd --at trim_code=$(CODES) \
+	    --samples 0 -j 2 --out $$out.trim_$$corner; \
+	  python3 scripts/review.py trim $$out.trim_$$corner/spec/values.csv \
+	    --config signoff/review/crossings.toml --row lower_edge --row upper_edge || status=1; \
+	done; \
+	echo "== passives against transistors, trim codes"; \
+	record $$out.passive.log $(CROSS) ac --corner passive_hot,passive_cold --at trim_code=$(CODES) \
+	  --samples 0 -j 2 --out $$out.passive; \
+	python3 scripts/review.py trim $$out.passive/spec/values.csv \
+	  --config signoff/review/crossings.toml --row lower_edge --row upper_edge || status=1; \
+	echo "== rail loop at ff, -40 C, res high"; \
+	record $$out.loop.log $(CROSS) loop --corner fast_cold_res_high --at vdd=2.5,3.3,5.0 -j 2 --out $$out.loop; \
+	echo "== loop and start-up at ss, 125 C, res low, 5.0 V"; \
+	record $$out.slow_hot.log $(CROSS) loop startup --corner slow_hot_res_low -j 2 --out $$out.slow_hot; \
+	for corner in slow_cold fast_hot; do \
+	  echo "== start-up at $$corner, 10 samples"; \
+	  record $$out.startup_$$corner.log $(CROSS) startup --corner $$corner --samples 10 -j 2 \
+	    --out $$out.startup_$$corner; \
+	  python3 scripts/review.py spread $$out.startup_$$corner --bench startup --corner $$corner --samples 10 \
+	    --config signoff/review/crossings.toml --row rail_settle --row rail_peak --row rail_final \
+	    --row bias_startup --row common_mode_start --show rail_v || status=1; \
+	done; \
+	echo "== 100 us supply ramp"; \
+	record $$out.ramp.log $(CROSS) startup --corner tt,slow_cold,fast_hot --at ramp=100e-6 -j 2 --out $$out.ramp; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -4,11 +4,12 @@ subgem ac response
 
 vsup vdd 0 {vdd}
 
-* trim pins at code 100 through trim_series, which a run may raise to leave them open
+* trim pins driven to the code's levels through trim_series, which a run may raise to leave them open
+.param trim_code = 4
 .param trim_series = 1k
-vtrim2 trim2_drive 0 {vdd}
-vtrim1 trim1_drive 0 0
-vtrim0 trim0_drive 0 0
+etrim2 trim2_drive 0 vdd 0 {floor(trim_code/4)}
+etrim1 trim1_drive 0 vdd 0 {floor(trim_code/2) - 2*floor(trim_code/4)}
+etrim0 trim0_drive 0 vdd 0 {trim_code - 2*floor(trim_code/2)}
 rtrim2 trim2_drive trim2 {trim_series}
 rtrim1 trim1_drive trim1 {trim_series}
 rtrim0 trim0_drive trim0 {trim_series}

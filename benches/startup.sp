@@ -1,10 +1,12 @@
-subgem start-up from a 1 us supply ramp
+subgem start-up from a supply ramp
 .include ../cells/subgem.spice
 .include live_point.inc
 
-* 1 us ramp from zero
-vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vtrim2 trim2 0 dc {vdd} pwl(0 0 1u {vdd})
+* ramp from zero, 1 us unless a run sets ramp
+.param ramp = 1u
+.csparam ramp = {ramp}
+vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vtrim2 trim2 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
@@ -29,6 +31,10 @@ vprobe_bias vprobe_top 0 1.5
 .control
 set num_threads=1
 
+* 9 us after the ramp, the last of them for the settled figures
+let tstop = ramp + 9u
+let tsettled = tstop - 1u
+
 * live operating point, the state that the other benches start from
 * the transient starts from its own operating point at zero supply, where nodesets cannot hold a node
 op
@@ -44,7 +50,7 @@ let nodes_op[5] = v(xdut.xlf.n2n)
 let nodes_op[6] = v(xdut.xhf.n1p)
 let nodes_op[7] = v(xdut.xhf.n1n)
 
-tran 2n 10u
+tran 2n $&tstop
 let rail_err = abs(v(vreg) - op1.rail_op)/op1.rail_op
 let iref_err = abs(i(vprobe) - op1.iref_op)/abs(op1.iref_op)
 let last = length(time) - 1
@@ -76,8 +82,8 @@ let nodes_end[7] = v(xdut.xhf.n1n)[last]
 let node_error_mv = vecmax(abs(nodes_end - op1.nodes_op))*1e3
 
 meas tran rail_peak_v max v(vreg)
-meas tran rail_v avg v(vreg) from=9u to=10u
-meas tran supply_a avg i(vsup) from=9u to=10u
+meas tran rail_v avg v(vreg) from=$&tsettled to=$&tstop
+meas tran supply_a avg i(vsup) from=$&tsettled to=$&tstop
 let vdd_end = v(vdd)[last]
 let power_mw = -supply_a*vdd_end*1e3
 echo "rail_settle_us = $&rail_settle_us"

@@ -89,6 +89,8 @@ The MIM total, summed over the cells' capacitors at the kit's 2 fF/µm², is 117
 | `make sim` | runs the whole filter at tt: the ac bench (edges, ripple, peak gain) and the thd bench (THD and gain at 10 MHz) |
 | `make check` | runs the tests of the measurement scripts, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make review` | the runs kept outside sign-off for the design review, recorded in doc/design_review.rst |
+| `make mismatch30` | 30-sample ac runs at tt, slow_cold and fast_hot, printing each edge's σ and the count of samples inside its window |
+| `make crossings` | the crossings outside the locked corners (signoff/review/crossings.toml), printing the trim code that brings a missed band back |
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest (installed from PyPI into build/venv by the Makefile), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 3 min 13 s, of which the spec check of the sign-off run took 173 s.
 
@@ -100,7 +102,7 @@ Every row not met and every part not built yet stands in signoff/pending with it
 |---|---|
 | cells/ | one subcircuit a file and the top-level netlist |
 | benches/ | one ngspice deck a bench, named as the sign-off rows name them |
-| scripts/ | edge finder, FFT THD script and the ngspice raw-file reader |
+| scripts/ | edge finder, FFT THD script, summaries of the mismatch and trim runs, and the ngspice raw-file reader |
 | tests/ | tests of the scripts; cases/ holds their inputs and the script that wrote them |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list, and in review/ the crossing configuration that CI does not run |
 | doc/ | design review and the notes on design failures |
