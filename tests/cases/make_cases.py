@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 
@@ -51,21 +52,33 @@ def binary_plot(title, plotname, vectors):
     return text.encode("latin-1") + flat.astype("<f8").tobytes()
 
 
+# numpy's vector loops for complex division and sin differ in the last bit between processors,
+# so every value is computed with python's own float and complex arithmetic
+def each(function, values):
+    return np.array([function(value) for value in values])
+
+
 def two_pole(frequency, low=LOW_POLE, high=HIGH_POLE):
-    s = 1j * frequency
-    return (s / low) / (1 + s / low) / (1 + s / high)
+    def response(f):
+        s = 1j * f
+        return (s / low) / (1 + s / low) / (1 + s / high)
+    return each(response, frequency)
 
 
 def notch(frequency, centre=10e6, q=0.7):
-    x = 1j * frequency / centre
-    return (1 + x * x) / (1 + x / q + x * x)
+    def response(f):
+        x = 1j * f / centre
+        return (1 + x * x) / (1 + x / q + x * x)
+    return each(response, frequency)
 
 
 def ac_vectors(frequency, gain, drop=()):
-    vin = np.full(len(frequency), 0.5 + 0.5j)
-    vectors = {"frequency": frequency.astype(complex),
-               "v(inp)": 0.6 + vin / 2, "v(inn)": 0.6 - vin / 2,
-               "v(outp)": 0.2 + gain * vin / 2, "v(outn)": 0.2 - gain * vin / 2}
+    vin = 0.5 + 0.5j
+    vectors = {"frequency": each(complex, frequency),
+               "v(inp)": each(lambda f: 0.6 + vin / 2, frequency),
+               "v(inn)": each(lambda f: 0.6 - vin / 2, frequency),
+               "v(outp)": each(lambda g: 0.2 + g * vin / 2, gain),
+               "v(outn)": each(lambda g: 0.2 - g * vin / 2, gain)}
     for name in drop:
         del vectors[name]
     return vectors
@@ -75,19 +88,22 @@ def tone_vectors(cycles, seed):
     rng = np.random.default_rng(seed)
     period = 1 / TONE
     steps = rng.uniform(0.1, 1.0, int(cycles * period / 0.4e-9) + 100) * 1e-9
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time <= cycles * period]
-    phase = 2 * np.pi * TONE * time
-    vin = TONE_PEAK * np.sin(phase + 0.3)
-    vout = TONE_GAIN * TONE_PEAK * (np.sin(phase + 0.1) + HD3 * np.sin(3 * phase + 1.0))
+    time = [0.0]
+    for step in steps:
+        time.append(time[-1] + float(step))
+    time = np.array([t for t in time if t <= cycles * period])
+    phase = each(lambda t: 2 * math.pi * TONE * t, time)
+    vin = each(lambda p: TONE_PEAK * math.sin(p + 0.3), phase)
+    vout = each(lambda p: TONE_GAIN * TONE_PEAK * (math.sin(p + 0.1) + HD3 * math.sin(3 * p + 1.0)), phase)
+    ripple = each(lambda p: 0.002 * math.sin(2 * p) ** 2, phase)
     return {"time": time,
-            "v(inp)": 0.9 + vin / 2, "v(inn)": 0.9 - vin / 2,
-            "v(outp)": 1.7 + vout / 2 + 0.002 * np.sin(2 * phase) ** 2,
-            "v(outn)": 1.7 - vout / 2 + 0.002 * np.sin(2 * phase) ** 2}
+            "v(inp)": each(lambda v: 0.9 + v / 2, vin), "v(inn)": each(lambda v: 0.9 - v / 2, vin),
+            "v(outp)": each(lambda pair: 1.7 + pair[0] / 2 + pair[1], zip(vout, ripple)),
+            "v(outn)": each(lambda pair: 1.7 - pair[0] / 2 + pair[1], zip(vout, ripple))}
 
 
 def cases():
-    grid = np.logspace(5, 9, 201)
+    grid = np.array([10 ** (5 + 4 * index / 200) for index in range(201)])
     band = ac_vectors(grid, two_pole(grid))
     reverse = {name: value[::-1] for name, value in band.items()}
     title = "two-pole band, high-pass 1 MHz and low-pass 50 MHz"
@@ -101,9 +117,9 @@ def cases():
     out["notch.raw"] = ascii_plot("notch at 10 MHz, no passband", "AC Analysis",
                                   ac_vectors(grid, notch(grid)))
     out["low_pass_only.raw"] = ascii_plot("low-pass 50 MHz, no lower edge", "AC Analysis",
-                                          ac_vectors(grid, 1 / (1 + 1j * grid / HIGH_POLE)))
+                                          ac_vectors(grid, each(lambda f: 1 / (1 + 1j * f / HIGH_POLE), grid)))
     out["high_pass_only.raw"] = ascii_plot("high-pass 1 MHz, no upper edge", "AC Analysis",
-                                           ac_vectors(grid, 1 / (1 + LOW_POLE / (1j * grid))))
+                                           ac_vectors(grid, each(lambda f: 1 / (1 + LOW_POLE / (1j * f)), grid)))
     out["missing_vector.raw"] = ascii_plot(title + ", v(inn) left out", "AC Analysis",
                                            ac_vectors(grid, two_pole(grid), drop=("v(inn)",)))
     for name, low, high in (("drift_ref.raw", 1.00, 1.00), ("drift_cold.raw", 1.03, 0.99),
