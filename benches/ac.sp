@@ -1,6 +1,5 @@
 subgem ac response
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 
@@ -27,9 +26,12 @@ rlp outp 0 10k
 cln outn 0 2p
 rln outn 0 10k
 
-.save v(inp) v(inn) v(outp) v(outn)
+.save v(inp) v(inn) v(outp) v(outn) v(vreg)
 .control
 set num_threads=1
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 100 100k 1g
 write ac.raw v(inp) v(inn) v(outp) v(outn)
 .endc

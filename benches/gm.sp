@@ -1,6 +1,5 @@
 subgem unit-pair gm, unregulated rail and regulated chip supply
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -54,6 +53,7 @@ set num_threads=1
 op
 let rail_nominal = v(vreg)
 echo "regulated_rail_v = $&rail_nominal"
+echo "rail_op_v = $&rail_nominal"
 destroy
 ac lin 1 1k 1k
 let gm_nominal = real(i(vrt_outn) - i(vrt_outp))*1e6
@@ -85,6 +85,8 @@ while index < vdd_points
   alter vtrim2 dc = vdd_v[index]
   op
   let rail_at_vdd[index] = v(vreg)
+  let rail_op = v(vreg)
+  echo "rail_op_v = $&rail_op"
   destroy
   ac lin 1 1k 1k
   let gm_regulated_us[index] = real(i(vrt_outn) - i(vrt_outp))*1e6

@@ -33,14 +33,11 @@ vprobe gate amp_out dc 0 ac {probe_voltage}
 iprobe 0 amp_out dc 0 ac {1 - probe_voltage}
 .param probe_voltage = 1
 
-* the rail detector's middle branch is also a dc solution, so steer the operating point to the regulated one
-.nodeset v(vreg)=1.28 v(gate)={vdd-1.15} v(amp_out)={vdd-1.15}
-.nodeset v(xrep.prebias)=0 v(xrep.detect)=0 v(xrep.release)={vdd} v(xrep.copy_gate)={vdd}
-.nodeset v(xrep.hysteresis)={vdd} v(xrep.amp_diode)={vdd-1.15}
-.nodeset v(xrep.outa)=0.57 v(xrep.outb)=0.57 v(xrep.mid)=0.7
-
 .control
 set num_threads=1
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let vx1 = v(amp_out)
 let ix1 = i(vprobe)
@@ -55,6 +52,9 @@ meas ac t_rail_pole when rail_db=rail_corner_db fall=1
 
 alterparam probe_voltage = 0
 reset
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let vx2 = v(amp_out)
 let ix2 = i(vprobe)

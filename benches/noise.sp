@@ -1,6 +1,5 @@
 subgem input-referred noise
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -24,6 +23,9 @@ rln outn 0 10k
 
 .control
 set num_threads=1
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 noise v(outp,outn) vsig dec 50 2meg 40meg
 setplot noise2
 let total = inoise_total*1e6

@@ -1,6 +1,5 @@
 subgem replica operating point against string current mismatch
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -38,6 +37,7 @@ foreach step -2 0 2
   let ceiling_b = v(xdut.xrep.amp_diode) + @m.xdut.xrep.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth] - v(xdut.xrep.shift_b)
   let input_margin_v = min(ceiling_a, ceiling_b)
   let rail = v(vreg)
+  echo "rail_op_v = $&rail"
   let tap_mv = 1e3*(v(xdut.xrep.ina) - v(xdut.xrep.inb))
   let least_headroom = min(least_headroom, headroom_v)
   let least_margin = min(least_margin, input_margin_v)

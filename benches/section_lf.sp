@@ -1,6 +1,5 @@
 subgem high-pass section response inside the filter
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -23,6 +22,9 @@ rln outn 0 10k
 
 .control
 set num_threads=1
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 400 200k 20meg
 * v1/vin of a high-pass biquad is 90 deg from its low-frequency phase of 180 deg, with a magnitude of q, at f0
 let section = (v(xdut.n1p) - v(xdut.n1n))/(v(inp) - v(inn))

@@ -1,6 +1,5 @@
 subgem start-up from a 1 us supply ramp
 .include ../cells/subgem.spice
-.include live_point.inc
 
 * 1 us ramp from zero
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -30,9 +29,10 @@ vprobe_bias vprobe_top 0 1.5
 set num_threads=1
 
 * live operating point, the state that the other benches start from
-* the transient starts from its own operating point at zero supply, where nodesets cannot hold a node
+* the transient starts from its own operating point at zero supply
 op
 let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 let iref_op = i(vprobe)
 let nodes_op = vector(8)
 let nodes_op[0] = v(xdut.n1p)

@@ -1,6 +1,5 @@
 subgem upper edge against chip supply
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 2.5
 
@@ -27,12 +26,18 @@ rlp outp 0 10k
 cln outn 0 2p
 rln outn 0 10k
 
-.save v(inp) v(inn) v(outp) v(outn)
+.save v(inp) v(inn) v(outp) v(outn) v(vreg)
 .control
 set num_threads=1
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 100 100k 1g
 write ac_2v5.raw v(inp) v(inn) v(outp) v(outn)
 alter vsup dc=5.0
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 100 100k 1g
 write ac_5v0.raw v(inp) v(inn) v(outp) v(outn)
 .endc

@@ -1,6 +1,5 @@
 subgem band edges against temperature
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -21,16 +20,25 @@ rlp outp 0 10k
 cln outn 0 2p
 rln outn 0 10k
 
-.save v(inp) v(inn) v(outp) v(outn)
+.save v(inp) v(inn) v(outp) v(outn) v(vreg)
 .control
 set num_threads=1
 option temp=27
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 100 100k 1g
 write ac_27.raw v(inp) v(inn) v(outp) v(outn)
 option temp=-40
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 100 100k 1g
 write ac_m40.raw v(inp) v(inn) v(outp) v(outn)
 option temp=125
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 100 100k 1g
 write ac_125.raw v(inp) v(inn) v(outp) v(outn)
 .endc

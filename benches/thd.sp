@@ -1,6 +1,5 @@
 subgem 10 MHz distortion
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -21,9 +20,12 @@ rlp outp 0 10k
 cln outn 0 2p
 rln outn 0 10k
 
-.save v(inp) v(inn) v(outp) v(outn)
+.save v(inp) v(inn) v(outp) v(outn) v(vreg)
 .control
 set num_threads=1
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 * the high-pass section rings with a 170 ns envelope, so 2 us of settling leaves the tone clean to -100 dB
 tran 0.05n 2.4u 1.9u 0.05n
 write tran.raw v(inp) v(inn) v(outp) v(outn)

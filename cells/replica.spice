@@ -257,12 +257,18 @@ xm4 gate amp_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 p
 * releases near vreg 0.88 V at tt against 25 uA, re-arms near 0.78 V against 5 uA
 xdn detect vreg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdp detect vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* hysteresis: 20 uA more load until release, so no rail voltage holds the switches half on
+* hysteresis: 20 uA more load until release
 xdh hysteresis vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xds detect release hysteresis vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* schmitt trigger, widths of the static logic
+* feedback devices as wide as the stacks give 0.7 to 1.4 V of hysteresis on detect at every corner, so release always regenerates to a rail
+xsn1 stack_n detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn2 release detect stack_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnf vdd release stack_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1 stack_p detect vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 release detect stack_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspf vss release stack_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * static logic, size uncritical
-xin1 release detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip1 release detect vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 prebias release vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xip2 prebias release vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -273,11 +279,12 @@ xpc copy_drain copy_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 ad=4.35
 xpf copy_gate vreg copy_drain copy_drain sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 20 uA of vbr
 xnp copy_sink vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* enable, switch and release pull-up
+* enable and switch
+* copy_gate has no pull-up on purpose: after release the copy device leaves it 0.3 to 0.6 V under vdd,
+* whereas a pull-up to vdd through a half-on switch can cancel the amplifier and hold the rail low
 xne copy_gate prebias copy_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnsw gate prebias copy_gate vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpsw gate release copy_gate vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpr copy_gate prebias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load estimate
 cw_outa outa vss 5f
