@@ -54,15 +54,6 @@ rlp_top outp_top 0 10k
 cln_top outn_top 0 2p
 rln_top outn_top 0 10k
 
-* steer both operating points to the regulated branch
-.nodeset v(vreg)=1.28 v(gate)={vdd-1.15} v(amp_out)={vdd-1.15} v(vq)=1.28 v(qgate)={vdd-1.3} v(qamp)={vdd-1.3}
-.nodeset v(prebias)=0 v(xrep.detect)=0 v(xrep.release)={vdd} v(xrep.copy_gate)={vdd}
-.nodeset v(xrep.hysteresis)={vdd} v(xrep.amp_diode)={vdd-1.15}
-.nodeset v(xrep.outa)=0.57 v(xrep.outb)=0.57 v(vc)=0.7
-.nodeset v(vreg_top)=1.28 v(xdut.gate)={vdd-1.15} v(vq_top)=1.28 v(xdut.qgate)={vdd-1.3}
-.nodeset v(xdut.prebias)=0 v(xdut.xrep.detect)=0 v(xdut.xrep.release)={vdd} v(xdut.xrep.copy_gate)={vdd}
-.nodeset v(xdut.xrep.hysteresis)={vdd} v(xdut.xrep.amp_diode)={vdd-1.15}
-.nodeset v(xdut.xrep.outa)=0.57 v(xdut.xrep.outb)=0.57 v(xdut.vc)=0.7
 
 .control
 set num_threads=1
@@ -78,6 +69,9 @@ echo "vq_op_v = $&vq_op_v"
 * rail loop
 alterparam rail_voltage = 1
 reset
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let vx1 = v(amp_out)
 let ix1 = i(vprobe)
@@ -92,6 +86,9 @@ meas ac t_rail_pole when rail_db=rail_corner_db fall=1
 alterparam rail_voltage = 0
 alterparam rail_current = 1
 reset
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let vx2 = v(amp_out)
 let ix2 = i(vprobe)
@@ -108,12 +105,18 @@ meas ac t_dc find loop_db at=1k
 alterparam rail_current = 0
 alterparam q_voltage = 1
 reset
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let qx1 = v(qamp)
 let qi1 = i(vqprobe)
 alterparam q_voltage = 0
 alterparam q_current = 1
 reset
+op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let qx2 = v(qamp)
 let qi2 = i(vqprobe)

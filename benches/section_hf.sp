@@ -7,7 +7,6 @@ subgem low-pass section response inside the filter
 .include ../cells/qtune.spice
 .include ../cells/biquad_lf.spice
 .include ../cells/buffer.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}

@@ -1,6 +1,5 @@
 subgem start-up from a supply ramp
 .include ../cells/subgem.spice
-.include live_point.inc
 
 * ramp from zero, 1 us unless a run sets ramp
 .param ramp = 1u
@@ -36,10 +35,11 @@ let tstop = ramp + 9u
 let tsettled = tstop - 1u
 
 * live operating point, the state that the other benches start from
-* the transient starts from its own operating point at zero supply, where nodesets cannot hold a node
+* the transient starts from its own operating point at zero supply
 op
 let rail_op = v(vreg)
 let vq_op = v(vq)
+echo "rail_op_v = $&rail_op"
 let iref_op = i(vprobe)
 let nodes_op = vector(8)
 let nodes_op[0] = v(xdut.n1p)

@@ -1,6 +1,5 @@
 subgem sections with vq forced to each end of its range
 .include ../cells/subgem.spice
-.include live_point.inc
 
 vsup vdd 0 {vdd}
 vtrim2 trim2 0 {vdd}
@@ -28,6 +27,8 @@ rln outn 0 10k
 .control
 set num_threads=1
 op
+let rail_op = v(vreg)
+echo "rail_op_v = $&rail_op"
 let vc = v(xdut.vc)
 let offsets = vector(4)
 let offsets[0] = abs(v(xdut.n1p) - v(xdut.n1n))
