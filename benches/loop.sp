@@ -58,6 +58,7 @@ rln_top outn_top 0 10k
 .control
 set num_threads=1
 
+* every later analysis repeats this operating point, since only the probes' ac values change
 op
 let wiring_error_mv = 1e3*max(abs(v(vreg) - v(vreg_top)), abs(v(vq) - v(vq_top)))
 let rail_op_v = v(vreg)
@@ -69,9 +70,6 @@ echo "vq_op_v = $&vq_op_v"
 * rail loop
 alterparam rail_voltage = 1
 reset
-op
-let rail_op = v(vreg)
-echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let vx1 = v(amp_out)
 let ix1 = i(vprobe)
@@ -86,9 +84,6 @@ meas ac t_rail_pole when rail_db=rail_corner_db fall=1
 alterparam rail_voltage = 0
 alterparam rail_current = 1
 reset
-op
-let rail_op = v(vreg)
-echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let vx2 = v(amp_out)
 let ix2 = i(vprobe)
@@ -105,18 +100,12 @@ meas ac t_dc find loop_db at=1k
 alterparam rail_current = 0
 alterparam q_voltage = 1
 reset
-op
-let rail_op = v(vreg)
-echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let qx1 = v(qamp)
 let qi1 = i(vqprobe)
 alterparam q_voltage = 0
 alterparam q_current = 1
 reset
-op
-let rail_op = v(vreg)
-echo "rail_op_v = $&rail_op"
 ac dec 40 1k 1g
 let qx2 = v(qamp)
 let qi2 = i(vqprobe)
