@@ -104,15 +104,22 @@ xcm25tbp outp outn vq vq sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 
 * floating c1, halves anti-parallel in common centroid
 * 0.370 pF each, four give 2.96 pF per side
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
-xc1c n1n n1p sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
-xc1d n1p n1n sky130_fd_pr__cap_mim_m3_1 w=12.71 l=12.71
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
+xc1c n1n n1p sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
+xc1d n1p n1n sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
 
 * floating c2, halves anti-parallel in common centroid
 * 0.360 pF each, four give 2.88 pF per side with the buffer's 70 fF
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
-xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
-xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
+xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
+xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
+
+* wire load estimates
+cwn1p n1p vss 10f
+cwn1n n1n vss 10f
+cwoutp outp vss 10f
+cwoutn outn vss 10f
+cwvq vq vss 5f
 .ends biquad_hf
