@@ -19,8 +19,8 @@ DEVICES = {
 
 # mim sizes in um: w, l
 CAPACITORS = {
-    "c1": (12.71, 12.71),
-    "c2": (12.55, 12.55),
+    "c1": (12.93, 12.93),
+    "c2": (12.61, 12.61),
 }
 
 # (gate, drain) of the p side and of the n side, and the pfet source rail
