@@ -27,12 +27,14 @@ rlp outp 0 10k
 cln outn 0 2p
 rln outn 0 10k
 
-.save v(inp) v(inn) v(outp) v(outn) v(vreg)
+.save v(inp) v(inn) v(outp) v(outn) v(vreg) v(vq)
 .control
 set num_threads=1
 op
 let rail_op = v(vreg)
 echo "rail_op_v = $&rail_op"
+let vq_op = v(vq)
+echo "vq_op_v = $&vq_op"
 ac dec 100 100k 1g
 write ac.raw v(inp) v(inn) v(outp) v(outn)
 .endc
