@@ -93,57 +93,57 @@ xcm25tbp n2p n2n vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.23
 
 * input capacitors c1
 * 3.47 pF, 19 give 65.9 pF per side, bottom plate at the driven input
-xc1p1 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p2 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p3 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p4 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p5 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p6 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p7 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p8 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p9 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p10 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p11 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p12 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p13 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p14 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p15 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p16 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p17 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p18 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1p19 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n1 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n2 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n3 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n4 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n5 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n6 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n7 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n8 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n9 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n10 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n11 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n12 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n13 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n14 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n15 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n16 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n17 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n18 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
-xc1n19 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=57.09
+xc1p1 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p2 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p3 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p4 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p5 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p6 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p7 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p8 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p9 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p10 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p11 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p12 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p13 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p14 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p15 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p16 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p17 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p18 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1p19 outp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n1 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n2 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n3 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n4 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n5 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n6 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n7 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n8 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n9 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n10 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n11 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n12 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n13 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n14 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n15 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n16 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n17 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n18 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
+xc1n19 outn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=56.86
 
 * floating c2, halves anti-parallel
 * 3.11 pF, ten floating give 62.2 pF per side
-xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2a5 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
-xc2b5 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=56.6
+xc2a1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2a2 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2a3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2a4 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2a5 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2b1 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2b2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2b3 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2b4 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
+xc2b5 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=27.8 l=57.28
 
 * wire load estimates
 cwoutp outp vss 20f

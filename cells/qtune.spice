@@ -1,8 +1,9 @@
 .subckt qtune vdd vss vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qamp qgate
 
 * q replica, eight copies of a biquad_lf node 2 in parallel
-* eight copies hold the replica's offset share of each edge near 2% sigma at 0.3 mW a copy
-* drive units at vc plus and minus 9.8 mV, so the node pair shows its dc gain against the tap ratio of ten
+* eight copies at 0.3 mW each: the replica's offsets set most of the spread of vq
+* drive units at vc plus and minus two string segments, and the target is the whole string of 48,
+* so the loop holds the node pair's dc gain at the tap ratio of twelve
 xdrva0n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrva1n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrva2n qa qdrive_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,39 +69,40 @@ xsb4p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464
 xsb5p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsb6p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsb7p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* fixed cross pairs, as the filter's node 2
-xxa0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa2n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa3n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa4n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa5n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa6n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa7n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa0p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa1p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa2p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa3p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa4p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa5p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa6p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxa7p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb3n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb4n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb5n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb6n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb7n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxb0p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb1p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb2p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb3p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb4p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb5p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb6p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
-xxb7p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.35 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+* fixed cross pairs, 0.083 unit narrower than the filter's node 2
+* the replica then sits at gm/12 and the filter nodes near zero net conductance
+xxa0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa2n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa3n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa4n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa5n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa6n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa7n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxa0p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa1p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa2p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa3p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa4p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa5p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa6p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxa7p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb3n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb4n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb5n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb6n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb7n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xxb0p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb1p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb2p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb3p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb4p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb5p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb6p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xxb7p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 * tuning cross pairs on vq, as the filter's node 2
 xta0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 xta1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52

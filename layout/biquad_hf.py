@@ -19,8 +19,8 @@ DEVICES = {
 
 # mim sizes in um: w, l
 CAPACITORS = {
-    "c1": (12.93, 12.93),
-    "c2": (12.61, 12.61),
+    "c1": (12.84, 12.84),
+    "c2": (12.65, 12.65),
 }
 
 # (gate, drain) of the p side and of the n side, and the pfet source rail
