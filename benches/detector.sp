@@ -20,7 +20,7 @@ rln outn 0 10k
 
 * rail and pass gate at the false point of the first circuit, detector nodes at a fraction of vdd
 .param detector_level = 0.5
-.ic v(vreg)=0.68 v(xdut.gate)={vdd-0.73}
+.ic v(vreg)=0.68 v(xdut.gate)={vdd-0.73} v(vq)=0.68 v(xdut.qgate)={vdd}
 .ic v(xdut.xrep.detect)={detector_level*vdd} v(xdut.xrep.release)={detector_level*vdd}
 .ic v(xdut.prebias)={detector_level*vdd}
 
@@ -49,9 +49,12 @@ foreach level 0.25 0.5 0.75
     let escape_us = 1000
   end
   let rail_end = v(vreg)[last]
+  let rail_start = v(vreg)[0]
+  let release_start = v(xdut.xrep.release)[0]
   let rail_top = vecmax(v(vreg))
   let release_end = v(xdut.xrep.release)[last]
-  echo "level $level of vdd: rail peak $&rail_top V, final $&rail_end V, release $&release_end V"
+  echo "level $level of vdd: start rail $&rail_start V, release $&release_start V; rail peak $&rail_top V, final $&rail_end V, release $&release_end V"
+  echo "forced_rail_v = $&rail_start"
   echo "escape_us = $&escape_us"
   echo "rail_v = $&rail_end"
 end

@@ -103,23 +103,16 @@ xcm25tbn outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.58 l=0.35 ad=0.1682 a
 xcm25tbp outp outn vq vq sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * floating c1, halves anti-parallel in common centroid
-* 0.370 pF each, four give 2.96 pF per side
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
-xc1c n1n n1p sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
-xc1d n1p n1n sky130_fd_pr__cap_mim_m3_1 w=13.43 l=13.43
+* 0.330 pF each, four give 2.64 pF per side
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
+xc1c n1n n1p sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
+xc1d n1p n1n sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
 
 * floating c2, halves anti-parallel in common centroid
-* 0.360 pF each, four give 2.88 pF per side with the buffer's 70 fF
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-
-* wire load estimates
-cwn1p n1p vss 10f
-cwn1n n1n vss 10f
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwvq vq vss 5f
+* 0.320 pF each, four give 2.56 pF per side, and the buffer adds about 70 fF
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
 .ends biquad_hf
