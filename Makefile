@@ -74,7 +74,7 @@ mismatch30: venv
 	  echo "== ac at $$corner, 30 samples"; \
 	  record $$out.log $(SIM) ac --corner $$corner --samples 30 -j 2 --out $$out; \
 	  python3 scripts/review.py spread $$out --bench ac --corner $$corner --samples 30 \
-	    --config signoff/subgem.toml --row lower_edge --row upper_edge --show rail_v || status=1; \
+	    --config signoff/subgem.toml --row lower_edge --row upper_edge --row ripple --show rail_op_v --show vq_op_v || status=1; \
 	done; exit $$status
 
 crossings: venv
@@ -105,7 +105,7 @@ crossings: venv
 	    --out $$out.startup_$$corner; \
 	  python3 scripts/review.py spread $$out.startup_$$corner --bench startup --corner $$corner --samples 10 \
 	    --config signoff/review/crossings.toml --row rail_settle --row rail_peak --row rail_final \
-	    --row bias_startup --row common_mode_start --show rail_v || status=1; \
+	    --row bias_startup --row common_mode_start --row vq_settle --row vq_peak --show rail_v || status=1; \
 	done; \
 	echo "== 100 us supply ramp"; \
 	record $$out.ramp.log $(CROSS) startup --corner tt,slow_cold,fast_hot --at ramp=100e-6 -j 2 --out $$out.ramp; \

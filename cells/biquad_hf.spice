@@ -104,15 +104,15 @@ xcm25tbp outp outn vq vq sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 
 * floating c1, halves anti-parallel in common centroid
 * 0.330 pF each, four give 2.64 pF per side
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
-xc1c n1n n1p sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
-xc1d n1p n1n sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xc1c n1n n1p sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xc1d n1p n1n sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * floating c2, halves anti-parallel in common centroid
 * 0.320 pF each, four give 2.56 pF per side, and the buffer adds about 70 fF
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
-xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
-xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xc2c outn outp sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xc2d outp outn sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 .ends biquad_hf

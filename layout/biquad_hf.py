@@ -19,8 +19,8 @@ DEVICES = {
 
 # mim sizes in um: w, l
 CAPACITORS = {
-    "c1": (12.84, 12.84),
-    "c2": (12.65, 12.65),
+    "c1": (13.0, 13.0),
+    "c2": (12.8, 12.8),
 }
 
 # (gate, drain) of the p side and of the n side, and the pfet source rail
