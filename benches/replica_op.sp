@@ -14,7 +14,7 @@ cln outn 0 2p
 rln outn 0 10k
 
 * extra current drawn from the string bottom, in steps of 1% of its 10 uA sink
-ibottom xdut.xrep.tap_b0 0 dc {sink_step*0.1u}
+ibottom xdut.qref_b 0 dc {sink_step*0.1u}
 .param sink_step = 0
 
 .control
