@@ -171,7 +171,7 @@ xc2 vdd shift_qb clamp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as
 xct clamp_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * vq device
-* 0.5 mA at vsd 1 V, ss, -40 C
+* 20/0.5 um holds vq at every locked corner; at ff, 125 C and 2.5 V its gate bottoms out and vq stops at 1.24 V
 xqp vq qgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 2 pF to vdd, dominant pole
 xcg0 qgate vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
