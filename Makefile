@@ -46,7 +46,7 @@ check: test signoff
 review: section replica-op gm-mismatch trim-supply open-trim
 
 section: venv
-	for corner in tt slow_cold fast_hot; do $(SIM) section_lf --corner $$corner; done
+	for corner in tt slow_cold fast_hot; do $(SIM) section_lf section_hf --corner $$corner; done
 
 replica-op: venv
 	for corner in tt fast_hot slow_cold; do \
