@@ -114,7 +114,7 @@ Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biqu
 | `make crossings` | the crossings outside the locked corners (signoff/review/crossings.toml), printing the trim code that brings a missed band back |
 | `make layout` | draws biquad_hf into build/layout/biquad_hf.gds; `make layout-plot` redraws doc/biquad_hf_layout.png from it |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 3 min 13 s, of which the spec check of the sign-off run took 173 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 18 s, of which the spec check of the sign-off run took 214 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
