@@ -72,7 +72,7 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Settled rail, V | ≤ 1.8 | 1.284 | 1.433 | 1.182 |
 | Reference current within 5%, µs | ≤ 5 | 1.54 | 4.41 | 1.26 |
 | vq within 1% after the ramp, µs | ≤ 5 (own row) | 3.23 | 4.49 | 2.75 |
-| Settled vq, V | ≤ 1.8 (own row) | 1.308 | 1.454 | 1.585 |
+| Highest vq, equal to its settled value, V | ≤ 1.8 (own row) | 1.308 | 1.454 | 1.585 |
 | Rail back from the detector's middle state, µs | ≤ 5 (own row) | 0.75 | 1.09 | 0.85 |
 | Filter nodes off their live point after the ramp, mV | ≤ 20 (own row) | < 0.001 | < 0.001 | < 0.001 |
 | Chip-supply power, outputs loaded, mW | ≤ 20 at tt | 13.8 | 7.2 | 36.3 |
