@@ -191,17 +191,17 @@ def trim(path, limits, parameter, untrimmed):
             failures.append(f"{key}: no figures for trim code {', '.join(missing)}")
             continue
         lines.append(key)
+        fits = {code: all(inside(codes[code][figure], low, high) for _, figure, low, high in limits)
+                for code in range(8)}
         best = None
         for code in range(8):
             values = codes[code]
-            fits = all(inside(values[figure], low, high) for _, figure, low, high in limits)
             margin = min(margin_pct(values[figure], low, high) for _, figure, low, high in limits)
             edges = ", ".join(f"{figure} {values[figure]:.4g}" for _, figure, _, _ in limits)
-            lines.append(f"  code {code:03b}: {edges}, {'inside' if fits else 'outside'}")
-            if fits and code != untrimmed and (best is None or margin > best[1]):
+            lines.append(f"  code {code:03b}: {edges}, {'inside' if fits[code] else 'outside'}")
+            if fits[code] and code != untrimmed and (best is None or margin > best[1]):
                 best = (code, margin)
-        values = codes[untrimmed]
-        if all(inside(values[figure], low, high) for _, figure, low, high in limits):
+        if fits[untrimmed]:
             lines.append(f"  inside untrimmed (code {untrimmed:03b})")
         elif best is None:
             lines.append("  misses untrimmed, and no code brings it back")
