@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+module probe_testbench;
+  import subgem_params::*;
+
+  localparam real PI = 3.14159265358979;
+
+  logic clk = 1'b0;
+  real vin = 0.0;
+  real vout, value;
+  real amplitude, frequency_a, frequency_b, settle, span, time_s;
+  integer steps, skip, step, file;
+  string out_path, node;
+
+  subgem_model dut (.clk(clk), .vin(vin), .vout(vout));
+
+  initial begin
+    if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out=FILE given");
+    if (!$value$plusargs("node=%s", node)) $fatal(1, "no +node=NAME given");
+    if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "no +amplitude=V given");
+    if (!$value$plusargs("span=%f", span)) $fatal(1, "no +span=S given");
+    if (!$value$plusargs("settle=%f", settle)) settle = 0.0;
+    if ($test$plusargs("tones")) begin
+      if (!$value$plusargs("fa=%f", frequency_a) || !$value$plusargs("fb=%f", frequency_b))
+        $fatal(1, "+tones needs +fa=HZ and +fb=HZ");
+    end else if (!$test$plusargs("step")) begin
+      $fatal(1, "give +step or +tones");
+    end
+    if (node != "lf2_d" && node != "lf2_c" && node != "hf1_d" && node != "hf1_c"
+        && node != "hf2_d" && node != "hf2_c")
+      $fatal(1, "no node %s in the model", node);
+
+    file = $fopen(out_path, "w");
+    if (file == 0) $fatal(1, "cannot write %s", out_path);
+    $fdisplay(file, "# step %.9e", STEP);
+    skip = $rtoi(settle / STEP + 0.5);
+    steps = skip + $rtoi(span / STEP + 0.5);
+
+    for (step = 1; step <= steps; step++) begin
+      time_s = step * STEP;
+      if ($test$plusargs("tones"))
+        vin = amplitude * ($sin(2.0 * PI * frequency_a * time_s)
+                           + $sin(2.0 * PI * frequency_b * time_s));
+      else
+        vin = amplitude;
+      #(STEP * 0.5e9) clk = 1'b1;
+      #(STEP * 0.5e9) clk = 1'b0;
+
+      // internal node by hierarchical reference
+      if (node == "lf2_d") value = dut.lf2_d;
+      else if (node == "lf2_c") value = dut.lf2_c;
+      else if (node == "hf1_d") value = dut.hf1_d;
+      else if (node == "hf1_c") value = dut.hf1_c;
+      else if (node == "hf2_d") value = dut.hf2_d;
+      else value = dut.hf2_c;
+      if (step > skip) $fdisplay(file, "%.9e %.12e %.12e", time_s, vin, value);
+    end
+    $fclose(file);
+    $finish;
+  end
+endmodule
