@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: sim check test signoff venv layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings clean
+.PHONY: sim check test signoff venv layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity clean
 
 venv: $(VENV)/.done
 $(VENV)/.done:
@@ -76,6 +76,12 @@ mismatch30: venv
 	  python3 scripts/review.py spread $$out --bench ac --corner $$corner --samples 30 \
 	    --config signoff/subgem.toml --row lower_edge --row upper_edge --row ripple --show rail_op_v --show vq_op_v || status=1; \
 	done; exit $$status
+
+# transistor two-tone IM3 beside the model's, at the three corners
+linearity: venv
+	@$(RECORD); out=$(REVIEW)/linearity; \
+	record $$out.log signoff sim signoff/review/linearity.toml two_tone model \
+	  --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $$out; exit $$status
 
 crossings: venv
 	@$(RECORD); out=$(REVIEW)/crossings; \

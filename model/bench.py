@@ -14,6 +14,7 @@ sys.path.insert(0, HERE)
 import characterise  # noqa: E402
 import edges  # noqa: E402
 import rawfile  # noqa: E402
+import thd  # noqa: E402
 from characterise import ModelError  # noqa: E402
 
 SOURCES = [os.path.join(HERE, "subgem.sv"), os.path.join(HERE, "testbench.sv")]
@@ -69,27 +70,15 @@ def run_model(binary, out, *arguments):
 
 
 def step_response(step, data, amplitude, frequency=GRID):
-    # transfer of the sampled system: (1 - z^-1) Y(z) / A on the unit circle
-    output = np.concatenate([[0.0], data[:, 2]])
+    # transfer of the sampled system, (1 - z^-1) Y(z) / A on the unit circle, with the
+    # input stepping at the first recorded sample
+    output = data[:, 2]
     tail = np.max(np.abs(output[-len(output) // 20:]))
     if tail > 1e-4 * np.max(np.abs(output)):
         raise ModelError("the step response has not died away by the end of the record")
     phase = np.exp(-1j * 2 * math.pi * np.outer(frequency, np.arange(len(output))) * step)
     z_inverse = np.exp(-1j * 2 * math.pi * frequency * step)
     return (1 - z_inverse) * (phase @ output) / amplitude
-
-
-def amplitude_at(time, signal, frequency):
-    return 2 * abs(np.mean(signal * np.exp(-2j * math.pi * frequency * time)))
-
-
-def intermodulation(data, tone_a, tone_b):
-    time, signal = data[:, 0], data[:, 2]
-    tones = [amplitude_at(time, signal, f) for f in (tone_a, tone_b)]
-    products = [amplitude_at(time, signal, f) for f in (2 * tone_a - tone_b, 2 * tone_b - tone_a)]
-    if min(tones) <= 0:
-        raise ModelError("no tone at the model's output")
-    return 20 * math.log10(max(products) / min(tones)), tones
 
 
 def model_figures(folder, parameters):
@@ -101,7 +90,7 @@ def model_figures(folder, parameters):
     _, record = run_model(binary, os.path.join(folder, "tones.txt"), "+tones",
                           f"+amplitude={TONE_AMPLITUDE}", f"+fa={TONE_A}", f"+fb={TONE_B}",
                           f"+settle={TONE_SETTLE}", f"+span={TONE_SPAN}")
-    im3, _ = intermodulation(record, TONE_A, TONE_B)
+    im3 = thd.intermodulation(record[:, 0], record[:, 2], TONE_A, TONE_B, 1, "model")["im3_dbc"]
     return band, im3
 
 
@@ -129,7 +118,7 @@ def main(argv=None):
         parameters = os.path.join(args.folder, "subgem_params.sv")
         characterise.write_parameters(parameters, found, args.netlist)
         band, im3 = model_figures(args.folder, parameters)
-    except (ModelError, rawfile.RawFileError, edges.EdgeError, OSError) as error:
+    except (ModelError, rawfile.RawFileError, edges.EdgeError, thd.ThdError, OSError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1
 

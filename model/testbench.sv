@@ -2,6 +2,7 @@
 
 // +step: response to a small input step, for the small-signal transfer
 // +tones: two tones of equal amplitude, recorded after the filter has settled
+// +node=NAME records an inner node (lf2_d, lf2_c, hf1_d, hf1_c, hf2_d, hf2_c) in place of vout
 module testbench;
   import subgem_params::*;
 
@@ -9,10 +10,10 @@ module testbench;
 
   logic clk = 1'b0;
   real vin = 0.0;
-  real vout;
+  real vout, value;
   real amplitude, frequency_a, frequency_b, settle, span, time_s;
   integer steps, skip, step, file;
-  string out_path;
+  string out_path, node;
 
   subgem_model dut (.clk(clk), .vin(vin), .vout(vout));
 
@@ -21,6 +22,10 @@ module testbench;
     if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "no +amplitude=V given");
     if (!$value$plusargs("span=%f", span)) $fatal(1, "no +span=S given");
     if (!$value$plusargs("settle=%f", settle)) settle = 0.0;
+    if (!$value$plusargs("node=%s", node)) node = "vout";
+    if (node != "vout" && node != "lf2_d" && node != "lf2_c" && node != "hf1_d"
+        && node != "hf1_c" && node != "hf2_d" && node != "hf2_c")
+      $fatal(1, "no node %s in the model", node);
     if ($test$plusargs("tones")) begin
       if (!$value$plusargs("fa=%f", frequency_a) || !$value$plusargs("fb=%f", frequency_b))
         $fatal(1, "+tones needs +fa=HZ and +fb=HZ");
@@ -43,7 +48,15 @@ module testbench;
         vin = amplitude;
       #(STEP * 0.5e9) clk = 1'b1;
       #(STEP * 0.5e9) clk = 1'b0;
-      if (step > skip) $fdisplay(file, "%.9e %.12e %.12e", time_s, vin, vout);
+
+      if (node == "lf2_d") value = dut.lf2_d;
+      else if (node == "lf2_c") value = dut.lf2_c;
+      else if (node == "hf1_d") value = dut.hf1_d;
+      else if (node == "hf1_c") value = dut.hf1_c;
+      else if (node == "hf2_d") value = dut.hf2_d;
+      else if (node == "hf2_c") value = dut.hf2_c;
+      else value = vout;
+      if (step >= skip) $fdisplay(file, "%.9e %.12e %.12e", time_s, vin, value);
     end
     $fclose(file);
     $finish;

@@ -48,6 +48,35 @@ def analyse(time, vout, vin, frequency, cycles, name="record"):
             "gain_db": 20 * np.log10(out_tones[0] / in_fundamental)}
 
 
+def intermodulation(time, signal, tone_a, tone_b, periods=1, name="record"):
+    # whole periods of the tone spacing at the end of the record, on a uniform grid
+    spacing = abs(tone_b - tone_a)
+    if min(tone_a, tone_b) <= 0 or spacing == 0 or periods < 1:
+        raise ThdError("tones must be positive and distinct, and periods at least 1")
+    if np.any(np.diff(time) < 0):
+        raise ThdError(f"{name}: time runs backwards")
+    time, unique = np.unique(time, return_index=True)
+    signal = signal[unique]
+    span = periods / spacing
+    start = time[-1] - span
+    if start < time[0] - 1e-9 * span:
+        raise ThdError(f"{name}: record of {(time[-1] - time[0]) * 1e6:.4g} us is shorter than "
+                       f"{periods} periods of the {spacing / 1e3:.6g} kHz tone spacing")
+    highest = 2 * max(tone_a, tone_b) - min(tone_a, tone_b)
+    count = int(np.ceil(highest * span)) * 64
+    grid = start + np.arange(count) * span / count
+    out = np.interp(grid, time, signal)
+    tones = [tones_at(grid, out, f) for f in (tone_a, tone_b)]
+    products = [tones_at(grid, out, f) for f in (2 * tone_a - tone_b, 2 * tone_b - tone_a)]
+    if min(tones) == 0:
+        raise ThdError(f"{name}: a tone is missing from the record")
+    return {"im3_dbc": 20 * np.log10(max(products) / min(tones))}
+
+
+def tones_at(time, signal, frequency):
+    return tones(time, signal, frequency, 1)[0]
+
+
 def thd(path, frequency, cycles):
     plot = rawfile.find(rawfile.locate(path), VECTORS)
     if plot.complex:
@@ -56,14 +85,27 @@ def thd(path, frequency, cycles):
                    plot["v(inp)"] - plot["v(inn)"], frequency, cycles, path)
 
 
+def two_tone(path, tone_a, tone_b, periods):
+    plot = rawfile.find(rawfile.locate(path), VECTORS)
+    if plot.complex:
+        raise ThdError(f"{path}: plot {plot.name!r} is complex, a transient was expected")
+    return intermodulation(np.real(plot["time"]), np.real(plot["v(outp)"] - plot["v(outn)"]),
+                           tone_a, tone_b, periods, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thd.py")
     parser.add_argument("raw")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--cycles", type=int, default=4)
+    parser.add_argument("--im3", type=float, metavar="HZ",
+                        help="second tone: give IM3 over --cycles periods of the tone spacing")
     args = parser.parse_args(argv)
     try:
-        figures = thd(args.raw, args.freq, args.cycles)
+        if args.im3:
+            figures = two_tone(args.raw, args.freq, args.im3, args.cycles)
+        else:
+            figures = thd(args.raw, args.freq, args.cycles)
     except (rawfile.RawFileError, ThdError) as error:
         print(f"thd.py: error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from conftest import ROOT, case
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
 
-PROBE_SOURCES = [os.path.join(ROOT, "model", "subgem.sv"), case("probe_testbench.sv")]
+PROBE_SOURCES = bench.SOURCES
 STEP_AMPLITUDE = 1e-3
 TONE_AMPLITUDE = 0.3
 TONE_SETTLE = 50e-9
@@ -41,13 +41,9 @@ def settling_transfer(step, data, amplitude):
     residue = data.copy()
     residue[:, 2] -= settled
 
-    # step_response takes the step at the record's origin, but the testbench applies it
-    # at the first edge one step later, so the transfer is advanced by one step
     def transfer(frequency):
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-        advance = np.exp(2j * math.pi * frequency * step)
-        return advance * bench.step_response(step, residue, amplitude, frequency) \
-            + settled / amplitude
+        return bench.step_response(step, residue, amplitude, frequency) + settled / amplitude
 
     return transfer
 
@@ -113,7 +109,7 @@ def test_cubic_term_gives_its_intercept(tmp_path, monkeypatch):
                      f"+amplitude={TONE_AMPLITUDE}", f"+fa={bench.TONE_A}",
                      f"+fb={bench.TONE_B}", f"+settle={TONE_SETTLE}",
                      f"+span={bench.TONE_SPAN}")
-    im3, _ = bench.intermodulation(data, bench.TONE_A, bench.TONE_B)
+    im3 = bench.thd.intermodulation(data[:, 0], data[:, 2], bench.TONE_A, bench.TONE_B)["im3_dbc"]
 
     # each tone loses three times the product's relative level to compression. At this
     # amplitude that is 0.7 dB, enough to show a wrong sign of g3.

@@ -39,3 +39,28 @@ def test_thd_fails_loudly(args, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
+
+
+def two_tones(lower_product, upper_product, span=5e-6):
+    time = np.linspace(0, span, 20001)
+    signal = sum(amplitude * np.sin(2 * np.pi * frequency * time)
+                 for frequency, amplitude in ((10e6, 0.1), (10.2e6, 0.1),
+                                              (9.8e6, lower_product), (10.4e6, upper_product)))
+    return time, signal
+
+
+@pytest.mark.parametrize("lower, upper", [(1e-4, 1e-5), (1e-5, 1e-4)])
+def test_intermodulation_takes_the_larger_product(lower, upper):
+    time, signal = two_tones(lower, upper)
+    assert thd.intermodulation(time, signal, 10e6, 10.2e6)["im3_dbc"] == pytest.approx(-60, abs=0.01)
+    assert thd.intermodulation(time, signal, 10.2e6, 10e6)["im3_dbc"] == pytest.approx(-60, abs=0.01)
+
+
+@pytest.mark.parametrize("span, tone_b, message", [
+    (4e-6, 10.2e6, "shorter than 1 periods"),
+    (5e-6, 10e6, "distinct"),
+])
+def test_intermodulation_fails_loudly(span, tone_b, message):
+    time, signal = two_tones(1e-4, 1e-4, span)
+    with pytest.raises(thd.ThdError, match=message):
+        thd.intermodulation(time, signal, 10e6, tone_b)
