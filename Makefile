@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: sim check test signoff venv layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings clean
+.PHONY: sim check test signoff venv plots-venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings clean
 
 venv: $(VENV)/.done
 $(VENV)/.done:
@@ -20,12 +20,18 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --no-cache-dir --quiet numpy pytest klayout
 	touch $@
 
+# matplotlib only for the datasheet plots, kept out of make check
+plots-venv: $(VENV)/.plots
+$(VENV)/.plots: $(VENV)/.done
+	$(VENV)/bin/pip install --no-cache-dir --quiet matplotlib
+	touch $@
+
 sim: venv
 	$(SIM) ac --corner tt
 	$(SIM) thd --corner tt
 
 test: venv
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -rs tests
 
 layout: venv
 	$(KLAYOUT_PYTHON) layout/biquad_hf.py build/layout/biquad_hf.gds
@@ -110,6 +116,19 @@ crossings: venv
 	echo "== 100 us supply ramp"; \
 	record $$out.ramp.log $(CROSS) startup --corner tt,slow_cold,fast_hot --at ramp=100e-6 -j 2 --out $$out.ramp; \
 	exit $$status
+
+# datasheet plots into doc/, from runs kept outside sign-off
+PLOTS := build/plots
+
+# the power row's 20 mW holds at tt only, so the fast_hot start-up run misses it and signoff
+# exits 1; only a run that gives no figures stops the plots
+plots: plots-venv layout
+	@$(RECORD); mkdir -p $(PLOTS); \
+	record $(PLOTS)/corners.log $(SIM) ac startup --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
+	  --out $(PLOTS)/corners; \
+	record $(PLOTS)/tt.log $(SIM) gm thd noise --corner tt --samples 0 -j 2 --out $(PLOTS)/tt; \
+	[ $$status -eq 0 ] || exit 1; \
+	$(VENV)/bin/python scripts/plots.py --runs $(PLOTS)/corners $(PLOTS)/tt --out doc
 
 clean:
 	rm -rf build

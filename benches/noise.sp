@@ -27,6 +27,8 @@ op
 let rail_op = v(vreg)
 echo "rail_op_v = $&rail_op"
 noise v(outp,outn) vsig dec 50 2meg 40meg
+setplot noise1
+write noise.raw inoise_spectrum
 setplot noise2
 let total = inoise_total*1e6
 echo "input_uvrms = $&total"

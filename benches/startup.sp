@@ -52,6 +52,7 @@ let nodes_op[6] = v(xdut.xhf.n1p)
 let nodes_op[7] = v(xdut.xhf.n1n)
 
 tran 2n $&tstop
+write startup.raw v(vdd) v(vreg) v(vq)
 let rail_err = abs(v(vreg) - op1.rail_op)/op1.rail_op
 let iref_err = abs(i(vprobe) - op1.iref_op)/abs(op1.iref_op)
 let vq_err = abs(v(vq) - op1.vq_op)/op1.vq_op

@@ -22,13 +22,12 @@ def tones(time, signal, frequency, count):
     return [2 * abs(np.mean(signal * np.exp(-k * phase))) for k in range(1, count + 1)]
 
 
-def analyse(time, vout, vin, frequency, cycles, name="record"):
+def resample(time, signals, frequency, cycles, name="record"):
     if frequency <= 0 or cycles < 1:
         raise ThdError("frequency must be positive and cycles at least 1")
     if np.any(np.diff(time) < 0):
         raise ThdError(f"{name}: time runs backwards")
     time, unique = np.unique(time, return_index=True)
-    vout, vin = vout[unique], vin[unique]
     span = cycles / frequency
     start = time[-1] - span
     if start < time[0]:
@@ -37,8 +36,11 @@ def analyse(time, vout, vin, frequency, cycles, name="record"):
 
     # uniform grid over whole periods, end point left out
     grid = start + np.arange(cycles * POINTS_PER_PERIOD) * span / (cycles * POINTS_PER_PERIOD)
-    out = np.interp(grid, time, vout)
-    inp = np.interp(grid, time, vin)
+    return grid, [np.interp(grid, time, signal[unique]) for signal in signals]
+
+
+def analyse(time, vout, vin, frequency, cycles, name="record"):
+    grid, (out, inp) = resample(time, (vout, vin), frequency, cycles, name)
     out_tones = tones(grid, out, frequency, max(HARMONICS))
     in_fundamental = tones(grid, inp, frequency, 1)[0]
     if out_tones[0] == 0 or in_fundamental == 0:

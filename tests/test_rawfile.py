@@ -64,17 +64,26 @@ def test_missing_vectors():
         rawfile.find(case("missing_vector.raw"), ["frequency", "v(inn)"])
 
 
+def tree(folder):
+    return sorted(os.path.relpath(os.path.join(base, name), folder)
+                  for base, _, names in os.walk(folder) for name in names)
+
+
+def generated(folder):
+    return [name for name in tree(folder) if name.endswith((".raw", ".txt"))]
+
+
 def test_cases_match_their_generator(tmp_path):
     make_cases.main(str(tmp_path))
-    written = sorted(os.listdir(tmp_path))
-    committed = sorted(name for name in os.listdir(CASES) if name.endswith(".raw"))
-    assert written == committed
+    written = tree(tmp_path)
+    assert written == generated(CASES)
     match, mismatch, errors = filecmp.cmpfiles(tmp_path, CASES, written, shallow=False)
     assert not mismatch and not errors
 
 
 def test_every_case_names_its_generator():
-    for name in os.listdir(CASES):
-        if name.endswith(".raw"):
-            with open(case(name), "rb") as handle:
-                assert b"written by tests/cases/make_cases.py" in handle.readline()
+    for name in generated(CASES):
+        with open(case(name), "rb") as handle:
+            # ngspice's print puts its own line first
+            head = handle.readline() if name.endswith(".raw") else handle.read(200)
+        assert b"written by tests/cases/make_cases.py" in head

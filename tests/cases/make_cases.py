@@ -102,6 +102,34 @@ def tone_vectors(cycles, seed):
             "v(outn)": each(lambda pair: 1.7 - pair[0] / 2 + pair[1], zip(vout, ripple))}
 
 
+def print_table(columns):
+    # ngspice's print: a preamble, a header cut to 15 characters a name, tab-separated rows
+    rule = "-" * 80
+    names = list(columns)
+    lines = [" " * 32 + "Constant values", " " * 32 + WRITER, rule,
+             "Index   " + "".join(f"{name[:15]:<16}" for name in names), rule]
+    for index, row in enumerate(zip(*columns.values())):
+        lines.append(f"{index}\t" + "".join(f"{value:.10e}\t" for value in row))
+    return ("\n".join(lines) + "\n").encode("latin-1")
+
+
+def plot_runs():
+    rail = [1.2 + 0.05 * index for index in range(13)]
+    vdd = [2.5 + 0.25 * index for index in range(11)]
+    unregulated = {"rail_v": rail, "gm_unregulated_us": [830.0 * (v - 0.83) for v in rail]}
+    regulated = {"vdd_v": vdd, "gm_regulated_us": [385.0 + 0.09 * (v - 2.5) for v in vdd],
+                 "rail_at_vdd": [1.284 + 0.0001 * (v - 2.5) for v in vdd]}
+    out = {"plots/spec/gm/tt/gm_unregulated.txt": print_table(unregulated),
+           "plots/spec/gm/tt/gm_regulated.txt": print_table(regulated),
+           "plots_broken/spec/gm/tt/gm_unregulated.txt": print_table({"rail_v": rail})}
+    grid = np.array([10 ** (5 + 4 * index / 40) for index in range(41)])
+    for corner, scale in (("tt", 1.0), ("slow_cold", 0.8), ("fast_hot", 1.2)):
+        response = two_pole(grid, LOW_POLE * scale, HIGH_POLE * scale)
+        out[f"plots/spec/ac/{corner}/ac.raw"] = binary_plot(
+            f"two-pole band, poles scaled {scale}", "AC Analysis", ac_vectors(grid, response))
+    return out
+
+
 def cases():
     grid = np.array([10 ** (5 + 4 * index / 200) for index in range(201)])
     band = ac_vectors(grid, two_pole(grid))
@@ -143,12 +171,15 @@ def cases():
                                        "Transient Analysis", tone_vectors(5, 2))
     out["tone_short.raw"] = binary_plot("10 MHz tone, 2.5 cycles only", "Transient Analysis",
                                         tone_vectors(2.5, 3))
+    out.update(plot_runs())
     return out
 
 
 def main(folder=HERE):
     for name, blob in cases().items():
-        with open(os.path.join(folder, name), "wb") as handle:
+        path = os.path.join(folder, name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "wb") as handle:
             handle.write(blob)
 
 

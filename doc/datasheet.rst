@@ -1,0 +1,485 @@
+Subgem datasheet
+================
+
+Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz in SKY130, built at transistor level for the receive path of a wired broadband transceiver. It takes a differential signal through a 50 Ω source and drives two loads of 2 pF and 10 kΩ through PMOS source followers. It is built for a chip supply of 2.5 to 5.0 V and a temperature of −40 to 125 °C. The band holds untrimmed at the three corners of the operating conditions, while three crossings outside them need a trim code (see Crossings).
+
+Every transconductor is a Nauta inverter unit pair, whose gm follows (vreg + Vtp − Vtn)·sqrt(βn·βp). The inverter rail vreg is therefore the tuning input. A replica Nauta array is held to the conductance of a res_high_po reference string by a degenerated five-transistor error amplifier, which drives a thick-oxide PMOS pass device from the chip supply, so each section frequency is set by a resistor and a MIM capacitor. The loop holds a unit at 385 µS.
+
+The response is split into a high-pass section (biquad_lf) and a low-pass section (biquad_hf), each a two-integrator loop with Q set by its capacitor ratio, close to the Chebyshev prototype's 1.027. The units' output conductance follows the corner, so the crossed inverters of every common-mode set are split into a fixed part on vreg and a tuning part on a second rail, vq. A Q replica of eight filter node pairs in qtune holds vq so that the node pair's dc gain equals a ratio of taps on the reference string.
+
+::
+
+    vdd ──┬────────────┬──────────────┬────────────┬───────────────────┐
+          │            │              │            │                   │
+        bias ──vbr──► replica ─gate─► pass        qtune ───────┐    buffer x2
+                                      │ vreg                   │ vq     │
+                                      ▼                        ▼        │
+    inp/inn ──C1──► biquad_lf (high-pass) ──► biquad_hf (low-pass) ─────┴──► outp/outn
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Cell
+     - Contents
+   * - biquad_lf
+     - high-pass two-integrator loop of unit pairs at two units a side (gm1, gm2, gmq), a common-mode set at each node pair with self, fixed cross and tuning cross pairs, input through C1
+   * - biquad_hf
+     - low-pass loop of the same pairs, driven by the gm_in pair from the high-pass node 1, output at node 2, drawn
+   * - bias
+     - cascoded beta multiplier with res_high_po and start-up (vbn, vbp), and a Vgs/R current for the replica (vbr)
+   * - replica
+     - replica arrays of 8 units a side, midpoint array of 16 units, 48-segment reference string with a three-level Kelvin tap tree, Gm-R bridge, degenerated error amplifier, Schmitt-trigger rail detector and pre-bias of the pass gate
+   * - pass
+     - 600/0.5 µm g5v0d10v5 PMOS pass device, 10 pF gate capacitor to vdd, 20 pF rail decoupling
+   * - qtune
+     - Q replica of eight biquad_lf node-2 pairs, two-pair error amplifier, state clamp, vq device, start-up hold of vq on vreg
+   * - buffer
+     - g5v0d10v5 PMOS source follower with its bulk at the source and a 0.56 mA current source
+
+The unit is one inverter of nfet_01v8_lvt (2/0.35 µm) and pfet_01v8_lvt (4/0.35 µm).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - chip supply, 2.5 to 5.0 V
+   * - vss
+     - ground
+     -
+   * - inp, inn
+     - input
+     - differential input, capacitive (about 65 pF of MIM per pin into the high-pass section), no DC path
+   * - outp, outn
+     - output
+     - buffered output, each driving 2 pF and 10 kΩ to vss
+   * - trim2, trim1, trim0
+     - input
+     - static trim of the reference string at vss or vdd levels; weak pulls hold open pins at code 100
+   * - vreg
+     - output
+     - inverter rail, for probing only
+   * - vq
+     - output
+     - rail of the tuning cross pairs, for probing only
+
+The IP has no clocked logic. The trim pins are static levels, so no digital flow applies.
+
+Operating conditions
+--------------------
+
+A figure that names no trim code is untrimmed, with the trim pins at code 100. The input is driven from a 50 Ω differential source and each output carries 2 pF and 10 kΩ to vss. The figures are given at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - res_high_po, MIM
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 °C
+     - nominal
+   * - slow_cold
+     - ss
+     - 2.5 V
+     - −40 °C
+     - high
+   * - fast_hot
+     - ff
+     - 5.0 V
+     - 125 °C
+     - low
+
+Each figure is marked by the netlist it comes from:
+
+- *schematic*: the whole circuit, with biquad_hf simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. signoff labels these figures schematic because the sign-off configuration is of kind models.
+- *extracted*: a figure of biquad_hf, the drawn block, taken on its extracted netlist.
+- *model*: the real-number model of the cells.
+
+Electrical characteristics
+--------------------------
+
+Every figure of the table below is from the sign-off run ``signoff run signoff/subgem.toml``, which ``make check`` makes. A limit marked "own" is a row the design adds to those of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 10 10 10 18
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Netlist
+   * - Lower edge, MHz
+     - 1.5 to 2.5
+     - 1.945
+     - 1.568
+     - 2.397
+     - schematic
+   * - Upper edge, MHz
+     - 30 to 50
+     - 38.69
+     - 31.72
+     - 47.30
+     - schematic
+   * - Passband ripple, dB
+     - ≤ 2
+     - 0.98
+     - 1.02
+     - 1.00
+     - schematic
+   * - Gain at 10 MHz, dB
+     - −3 to 3
+     - 0.03
+     - −0.17
+     - −0.15
+     - schematic
+   * - THD, 300 mV pp at 10 MHz, dBc
+     - ≤ −34
+     - −45.8
+     - −44.2
+     - −48.5
+     - schematic
+   * - Rail loop phase margin, degrees
+     - ≥ 50
+     - 86.2
+     - 84.2
+     - 86.8
+     - schematic
+   * - Q loop phase margin, degrees
+     - ≥ 50 (own)
+     - 87.1
+     - 111.5
+     - 89.1
+     - schematic
+   * - High-pass section Q
+     - 0.980 to 1.040 (own)
+     - 1.008
+     - 1.027
+     - 1.019
+     - schematic
+   * - Low-pass section Q
+     - 0.996 to 1.058 (own)
+     - 1.026
+     - 1.048
+     - 1.029
+     - extracted
+   * - Rail within 1% after a 1 µs supply ramp, µs
+     - ≤ 5
+     - 2.65
+     - 4.13
+     - 2.24
+     - schematic
+   * - Rail peak, V
+     - ≤ 1.95
+     - 1.285
+     - 1.449
+     - 1.182
+     - schematic
+   * - Settled rail, V
+     - ≤ 1.8
+     - 1.284
+     - 1.433
+     - 1.182
+     - schematic
+   * - Reference current within 5%, µs
+     - ≤ 5
+     - 1.54
+     - 4.41
+     - 1.26
+     - schematic
+   * - vq within 1% after the ramp, µs
+     - ≤ 5 (own)
+     - 3.23
+     - 4.49
+     - 2.75
+     - schematic
+   * - Highest vq, equal to its settled value, V
+     - ≤ 1.8 (own)
+     - 1.308
+     - 1.454
+     - 1.585
+     - schematic
+   * - Rail back from the detector's middle state, µs
+     - ≤ 5 (own)
+     - 0.75
+     - 1.09
+     - 0.85
+     - schematic
+   * - Filter nodes off their live point after the ramp, mV
+     - ≤ 20 (own)
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - schematic
+   * - Chip-supply power, outputs loaded, mW
+     - ≤ 20 at tt
+     - 13.8
+     - 7.2
+     - 36.3
+     - schematic
+
+The low-pass section Q is also held by ``signoff run signoff/biquad_hf.toml``, which gives the same 1.026, 1.048 and 1.029 on biquad_hf alone.
+
+The figures below are taken at one condition each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 13 14 13 12 22
+
+   * - Figure
+     - Limit
+     - Value
+     - Condition
+     - Netlist
+     - Run
+   * - Upper edge shift, 2.5 to 5.0 V
+     - ≤ 2%
+     - 0.36%
+     - tt
+     - schematic
+     - ``signoff run signoff/subgem.toml``
+   * - Regulated unit gm spread, 2.5 to 5.0 V
+     - ≤ 2%
+     - 0.059%
+     - tt
+     - schematic
+     - ``signoff run signoff/subgem.toml``
+   * - Input-referred noise, 2 to 40 MHz
+     - ≤ 400 µVrms
+     - 165 µVrms
+     - tt, 125 °C
+     - schematic
+     - ``signoff run signoff/subgem.toml``
+   * - Edge drift, −40 to 125 °C (stretch)
+     - ≤ 8%
+     - 4.33%
+     - tt
+     - schematic
+     - ``signoff run signoff/subgem.toml``
+   * - Upper edge, model against transistors
+     - ≤ 3%
+     - pending
+     - pending
+     - model
+     - pending
+   * - IM3 on the model (stretch)
+     - ≤ −45 dBc
+     - pending
+     - pending
+     - model
+     - pending
+
+The two model rows stay empty until the real-number model and its bench are built.
+
+Supply power
+------------
+
+Power is drawn from vdd with both outputs loaded, averaged over the last microsecond of the startup bench in the sign-off run. The limit of 20 mW holds at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd
+     - Power
+   * - tt
+     - 3.3 V
+     - 13.8 mW
+   * - slow_cold
+     - 2.5 V
+     - 7.2 mW
+   * - fast_hot
+     - 5.0 V
+     - 36.3 mW
+
+Trim
+----
+
+Three static pins select Kelvin taps of the reference string through a three-level tree of g5v0d10v5 switches, which carry no DC current. Open pins are held at code 100 by long-channel pulls, and ``make open-trim`` gives 1.945 and 38.69 MHz with the pins left open, the same as with the pins driven. ``make trim-supply`` gives an upper edge shift from 2.5 to 5.0 V of 0.19%, 0.36% and 0.94% at codes 000, 100 and 111 (tt).
+
+Typical curves
+--------------
+
+The curves are drawn by scripts/plots.py from the runs that ``make plots`` makes with ``signoff sim signoff/subgem.toml`` and ``--samples 0``: the ac and startup benches at the three corners, and the gm, thd and noise benches at tt. Their netlist is the sign-off run's (schematic).
+
+.. image:: ac_response.png
+   :alt: differential gain against frequency at tt, slow_cold and fast_hot
+
+Differential gain at tt, slow_cold and fast_hot, ac bench, ``make plots``.
+
+.. image:: gm_curves.png
+   :alt: unit pair gm against its own rail and against the chip supply
+
+Unit pair gm on an unregulated rail (left) and on vreg against the chip supply (right), gm bench at tt, ``make plots``.
+
+.. image:: thd_spectrum.png
+   :alt: output spectrum for a 10 MHz tone with the harmonics marked
+
+Output spectrum for 300 mV pp at 10 MHz over the last four periods, thd bench at tt, ``make plots``.
+
+.. image:: startup.png
+   :alt: vreg and vq against time after a 1 us supply ramp
+
+vreg and vq after a 1 µs supply ramp (dotted line at its end), startup bench at the three corners, ``make plots``.
+
+.. image:: noise_density.png
+   :alt: input-referred noise density from 2 to 40 MHz
+
+Input-referred noise density, noise bench at tt, 125 °C (the row's condition) and 27 °C, ``make plots``.
+
+Mismatch
+--------
+
+The sign-off run holds the band rows on 10 mismatch samples and THD on 5, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Range over the samples
+     - Netlist
+   * - Lower edge, 10 samples
+     - 1.5 to 2.5 MHz
+     - 1.780 to 1.999 MHz
+     - schematic
+   * - Upper edge, 10 samples
+     - 30 to 50 MHz
+     - 36.67 to 39.26 MHz
+     - schematic
+   * - Ripple, 10 samples
+     - ≤ 2 dB
+     - 0.85 to 1.38 dB
+     - schematic
+   * - THD, 5 samples
+     - ≤ −34 dBc
+     - −45.1 to −42.9 dBc
+     - schematic
+
+``make mismatch30`` runs the ac bench with 30 samples at each corner, on the same netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower edge, mean and σ
+     - Inside 1.5 to 2.5 MHz
+     - Upper edge, mean and σ
+     - Inside 30 to 50 MHz
+     - Ripple, largest
+   * - tt
+     - 1.953 MHz, 3.37%
+     - 30 of 30
+     - 38.06 MHz, 3.37%
+     - 30 of 30
+     - 1.60 dB
+   * - slow_cold
+     - 1.582 MHz, 4.60%
+     - 28 of 30
+     - 30.67 MHz, 5.16%
+     - 23 of 30
+     - 1.45 dB
+   * - fast_hot
+     - 2.403 MHz, 2.86%
+     - 29 of 30
+     - 46.92 MHz, 2.81%
+     - 30 of 30
+     - 2.20 dB
+
+Every rail of these runs lay between 1.155 and 1.445 V, so no sample took a second DC state. The σ of a 30-sample run is itself uncertain by about 13%. ``make gm-mismatch`` (gm bench, 10 samples, tt) gives a rail σ of 6.9 mV, which is 1.6% σ of gm at the rail's 0.91 µS/mV.
+
+Area
+----
+
+Only biquad_hf is drawn. ``signoff run signoff/biquad_hf.toml`` reports its area as 2523 µm², with 433 fF of extracted wiring, and passes DRC in Magic and the kit's KLayout deck and LVS in netgen. The other blocks are not drawn, and their area is estimated from their MIM only, summed over the cells' capacitors at the kit's 2 fF/µm².
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Basis
+   * - biquad_hf
+     - 2523 µm²
+     - reported, drawn layout
+   * - biquad_lf
+     - 161.5 pF of MIM
+     - estimate, MIM only
+   * - every block but biquad_hf
+     - 202.6 pF of MIM
+     - estimate, MIM only
+   * - MIM of the whole circuit, biquad_hf's 2.7 pF included
+     - 205.2 pF, 0.103 mm²
+     - estimate, MIM only
+
+The estimate leaves out the devices, resistors and wiring of the blocks that are not drawn.
+
+.. image:: biquad_hf_layout.png
+   :alt: layout of biquad_hf
+
+Layout of biquad_hf, ``make layout-plot``.
+
+Figures not met
+---------------
+
+The following are not met. Each also stands on the project's pending list.
+
+- Edge σ from mismatch is 3.37% on both edges at tt (``make mismatch30``) against the 2% budget that the corner margin allows. The rail replica and the Q replica hold the largest shares. Power is spent (13.8 mW of the 14 mW budget at tt), so neither replica can take more copies. At slow_cold 28 lower and 23 upper edges of 30 lie inside their windows, and at fast_hot 29 and 30 of 30.
+- The rail replica's share of gm mismatch is 1.6% σ (``make gm-mismatch``) against its 1.5% budget.
+- vq has no absolute ceiling. In the 30-sample run at fast_hot, one sample regulates with vq at 1.957 V, past the 1.8 V rating of the tuning pfets, and gives 2.20 dB of ripple, over the 2 dB limit. The Q replica's offset moves vq by 98 mV σ there, because the tuning parts' gm rises slowly with vq at ff and 125 °C.
+- The Q loop's dc gain is 34.5 dB at tt and 27.2 dB at fast_hot but only 7.4 dB at slow_cold (loop bench of the sign-off run), because the amplifier's output pair is in triode at 2.5 V. With the gain restored, section Q at slow_cold lands 2.8 to 4.0% over tt in every variant tried, so the hold within 3% rests partly on the low gain.
+- The real-number model, its bench (model agreement and IM3) and the planted circuit fault that must move a figure of the model are not built.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings of the plan outside the three corners (configuration signoff/review/crossings.toml, same netlist). Where a band misses, it names the trim code that brings it back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Crossing
+     - Met
+     - Result
+   * - ss, −40 °C, res and cap high, 5.0 V
+     - yes
+     - edges 1.575 and 31.99 MHz, high-pass Q 1.036, rail loop 84.5°, Q loop 86.6°, rail within 1% by 3.08 µs, peak 1.455 V
+   * - ff, 125 °C, res and cap low, 2.5 V
+     - no
+     - lower edge 2.568 MHz against at most 2.5 MHz. The vq device runs out of headroom (vq 1.24 V against 1.58 V at 5.0 V), so the high-pass Q falls to 0.866 and the Q loop's gain has no unity crossing. Code 000 brings the edges back to 2.127 and 37.76 MHz.
+   * - tt, 125 °C, res and cap high
+     - no
+     - edges 1.464 and 29.36 MHz, both outside. Code 111 brings them back to 1.715 and 34.26 MHz.
+   * - tt, −40 °C, res and cap low
+     - no
+     - edges 2.614 and 51.80 MHz, both outside. Code 000 brings them back to 2.133 and 42.46 MHz.
+   * - ff, −40 °C, res and cap high, 2.5, 3.3 and 5.0 V
+     - yes
+     - rail loop 85.3° to 85.4°, Q loop 85.6° to 86.3°
+   * - ss, 125 °C, res low, 5.0 V
+     - no
+     - vq settles at 1.811 V against the 1.8 V of its own row. Rail loop 85.9°, Q loop 92.1°, rail peak 1.431 V against 1.430 V settled, and the rails, loops and start-up meet their rows.
+   * - 10 start-up samples at slow_cold
+     - no
+     - vq settles within 1% by 4.28 to 5.15 µs against the 5 µs of its own row. The rail meets its rows in all ten.
+   * - 10 start-up samples at fast_hot
+     - yes
+     - every rail row met, vq at most 1.779 V
+   * - 100 µs supply ramp at tt, slow_cold and fast_hot
+     - yes
+     - rail peak within 1.0 mV of the settled rail, vq within 2 mV, filter nodes at their live points

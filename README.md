@@ -113,8 +113,9 @@ Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biqu
 | `make mismatch30` | 30-sample ac runs at tt, slow_cold and fast_hot, printing each edge's σ and the count of samples inside its window |
 | `make crossings` | the crossings outside the locked corners (signoff/review/crossings.toml), printing the trim code that brings a missed band back |
 | `make layout` | draws biquad_hf into build/layout/biquad_hf.gds; `make layout-plot` redraws doc/biquad_hf_layout.png from it |
+| `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 18 s, of which the spec check of the sign-off run took 214 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib added by `make plots` only), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 18 s, of which the spec check of the sign-off run took 214 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
@@ -124,8 +125,8 @@ Every row not met and every part not built yet stands in signoff/pending with it
 |---|---|
 | cells/ | one subcircuit a file and the top-level netlist |
 | benches/ | one ngspice deck a bench, named as the sign-off rows name them |
-| scripts/ | edge finder, FFT THD script, summaries of the mismatch and trim runs, and the ngspice raw-file reader |
+| scripts/ | edge finder, FFT THD script, summaries of the mismatch and trim runs, the ngspice raw-file reader and the datasheet plots |
 | tests/ | tests of the scripts; cases/ holds their inputs and the script that wrote them |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list, and in review/ the crossing configuration that CI does not run |
 | layout/ | the klayout.db script that draws biquad_hf and the script that plots it |
-| doc/ | design review, the notes on design failures and the layout picture |
+| doc/ | datasheet and its plots, design review, the notes on design failures and the layout picture |
