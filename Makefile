@@ -127,8 +127,10 @@ plots: venv layout
 	record $(PLOTS)/corners.log $(SIM) ac startup --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
 	  --out $(PLOTS)/corners; \
 	record $(PLOTS)/tt.log $(SIM) gm thd noise --corner tt --samples 0 -j 2 --out $(PLOTS)/tt; \
+	record $(PLOTS)/model.log $(SIM) model --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
+	  --out $(PLOTS)/model; \
 	[ $$status -eq 0 ] || exit 1; \
-	$(VENV)/bin/python scripts/plots.py --runs $(PLOTS)/corners $(PLOTS)/tt --out doc
+	$(VENV)/bin/python scripts/plots.py --runs $(PLOTS)/corners $(PLOTS)/tt $(PLOTS)/model --out doc
 
 clean:
 	rm -rf build

@@ -28,8 +28,8 @@ set num_threads=1
 op
 let rail_op = v(vreg)
 echo "rail_op_v = $&rail_op"
-* 2 us of settling, then one whole period of the 200 kHz tone spacing
-tran 0.05n 7u 2u 0.05n
+* 2 us of settling, then a little over one whole period of the 200 kHz tone spacing
+tran 0.05n 7u 1.9u 0.05n
 write tran.raw v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

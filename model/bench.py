@@ -61,11 +61,20 @@ def run_model(binary, out, *arguments):
                             capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"vvp failed:\n{result.stdout}{result.stderr}")
-    data = np.loadtxt(out, comments="#", ndmin=2)
-    if data.shape[1] != 3 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise ModelError(f"{out}: the model wrote no usable record")
-    with open(out) as handle:
-        step = float(handle.readline().split()[2])
+    return read_record(out)
+
+
+def read_record(path):
+    try:
+        data = np.loadtxt(path, comments="#", ndmin=2)
+        with open(path) as handle:
+            head = handle.readline().split()
+        step = float(head[2])
+    except (OSError, ValueError, IndexError) as error:
+        raise ModelError(f"{path}: not a record of the model: {error}") from None
+    if head[:2] != ["#", "step"] or data.shape[1] != 3 or len(data) < 10 \
+            or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: the model wrote no usable record")
     return step, data
 
 

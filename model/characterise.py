@@ -409,25 +409,34 @@ def characterise(folder, header, netlist, vdd, op_raw, top_path):
             "mim": mim_value}
 
 
+NAMES = (["STEP", "LF_C1", "LF_NODE1_C", "LF_NODE2_C", "LF_NODE2_CM", "HF_NODE1_C",
+          "HF_NODE1_CM", "HF_NODE2_C", "HF_NODE2_CM", "BUFFER_GAIN", "BUFFER_R", "LOAD_R",
+          "LOAD_C"]
+         + [f"{cell}_{field}" for cell in CELLS.values() for field in ("GM", "G2", "G3", "GOUT")])
+
+
+def package(values, source):
+    missing = [name for name in NAMES if name not in values]
+    unknown = [name for name in values if name not in NAMES]
+    if missing or unknown:
+        raise ModelError(f"parameters missing: {missing}, unknown: {unknown}")
+    lines = [f"// written by model/characterise.py from {source}; do not edit",
+             "package subgem_params;"]
+    lines += [f"  localparam real {name} = {values[name]:.9e};" for name in NAMES]
+    lines += ["endpackage", ""]
+    return "\n".join(lines)
+
+
 def write_parameters(path, found, source):
     node_c, floating_c = found["node_c"], found["floating_c"]
-    lines = [f"// written by model/characterise.py from {source}; do not edit",
-             "package subgem_params;", f"  localparam real STEP = {STEP:.6e};",
-             f"  localparam real LF_C1 = {found['lf_c1']:.9e};",
-             f"  localparam real LF_NODE1_C = {node_c['a1']:.9e};",
-             f"  localparam real LF_NODE2_C = {node_c['a2'] + floating_c['a2']:.9e};",
-             f"  localparam real LF_NODE2_CM = {node_c['a2']:.9e};",
-             f"  localparam real HF_NODE1_C = {node_c['b1'] + floating_c['b1']:.9e};",
-             f"  localparam real HF_NODE1_CM = {node_c['b1']:.9e};",
-             f"  localparam real HF_NODE2_C = {node_c['b2'] + floating_c['b2']:.9e};",
-             f"  localparam real HF_NODE2_CM = {node_c['b2']:.9e};",
-             f"  localparam real BUFFER_GAIN = {found['buffer_gain']:.9e};",
-             f"  localparam real BUFFER_R = {found['buffer_r']:.9e};",
-             f"  localparam real LOAD_R = {LOAD_R:.9e};",
-             f"  localparam real LOAD_C = {LOAD_C:.9e};"]
+    values = {"STEP": STEP, "LF_C1": found["lf_c1"], "LF_NODE1_C": node_c["a1"],
+              "BUFFER_GAIN": found["buffer_gain"], "BUFFER_R": found["buffer_r"],
+              "LOAD_R": LOAD_R, "LOAD_C": LOAD_C}
+    for name, node in (("LF_NODE2", "a2"), ("HF_NODE1", "b1"), ("HF_NODE2", "b2")):
+        values[f"{name}_C"] = node_c[node] + floating_c[node]
+        values[f"{name}_CM"] = node_c[node]
     for name, cell in found["cells"].items():
         for field in ("gm", "g2", "g3", "gout"):
-            lines.append(f"  localparam real {name}_{field.upper()} = {cell[field]:.9e};")
-    lines += ["endpackage", ""]
+            values[f"{name}_{field.upper()}"] = cell[field]
     with open(path, "w") as handle:
-        handle.write("\n".join(lines))
+        handle.write(package(values, source))

@@ -11,6 +11,9 @@ import edges  # noqa: E402
 import rawfile  # noqa: E402
 import thd  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import bench as model_bench  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 NOISE_RUNS = (("tt_temp_125", "tt, 125 °C"), ("tt", "tt, 27 °C"))
 TONE = 10e6
@@ -132,6 +135,20 @@ def load_noise(runs):
     return curves
 
 
+def load_model(runs):
+    curves = {}
+    for corner in CORNERS:
+        frequency, gain_db = edges.response(find(runs, "model", corner, "ac.raw"))
+        path = find(runs, "model", corner, "step.txt")
+        try:
+            step, record = model_bench.read_record(path)
+            transfer = model_bench.step_response(step, record, model_bench.STEP_AMPLITUDE, frequency)
+        except model_bench.ModelError as error:
+            raise PlotError(str(error)) from None
+        curves[corner] = (frequency, gain_db, 20 * np.log10(np.abs(transfer)))
+    return curves
+
+
 def megahertz_axis(axes, low, high, ticks):
     axes.set_xscale("log")
     axes.set_xlim(low / 1e6, high / 1e6)
@@ -150,6 +167,20 @@ def draw_ac(pyplot, data):
     axes.set_ylabel("Differential gain (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower center")
+    return figure
+
+
+def draw_model(pyplot, data):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for number, (corner, (frequency, transistors, model)) in enumerate(data.items()):
+        colour = f"C{number}"
+        axes.plot(frequency / 1e6, transistors, color=colour, label=f"{corner}, transistors")
+        axes.plot(frequency / 1e6, model, color=colour, linestyle="--", label=f"{corner}, model")
+    megahertz_axis(axes, 100e3, 1e9, [0.1, 1, 10, 100, 1000])
+    axes.set_ylim(-40, 3)
+    axes.set_ylabel("Differential gain (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower center", fontsize="small", ncol=2)
     return figure
 
 
@@ -226,6 +257,7 @@ PLOTS = {
     "thd_spectrum": (load_thd, draw_thd),
     "startup": (load_startup, draw_startup),
     "noise_density": (load_noise, draw_noise),
+    "model_agreement": (load_model, draw_model),
 }
 
 
@@ -248,7 +280,8 @@ def main(argv=None):
     for name in names:
         try:
             data[name] = PLOTS[name][0](args.runs)
-        except (PlotError, rawfile.RawFileError, edges.EdgeError, thd.ThdError) as error:
+        except (PlotError, rawfile.RawFileError, edges.EdgeError, thd.ThdError, OSError,
+                ValueError) as error:
             print(f"plots.py: error: {name}: {error}", file=sys.stderr)
             return 1
 
@@ -257,7 +290,7 @@ def main(argv=None):
         matplotlib.use("Agg")
         from matplotlib import pyplot
     except ImportError:
-        print("plots.py: error: matplotlib is not installed (make plots-venv installs it "
+        print("plots.py: error: matplotlib is not installed (make venv installs it "
               "into build/venv)", file=sys.stderr)
         return 1
 

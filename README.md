@@ -48,7 +48,7 @@ The unit is one inverter of nfet_01v8_lvt (2/0.35 µm) and pfet_01v8_lvt (4/0.35
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/subgem.toml` that `make check` makes, unless its row says otherwise. biquad_hf is simulated from its extracted layout (capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff labels these figures "schematic" because the configuration is of kind models. Trim is at code 100, so every figure is untrimmed.
+Every figure below is from the sign-off run `signoff run signoff/subgem.toml` that `make check` makes, unless its row says otherwise. biquad_hf is simulated from its extracted layout (capacitance only), and every other block from its schematic with junction areas and estimated wire loads. signoff labels these figures "schematic" because the configuration is of kind models. The four rows of the model come from its command bench in the same run (see Model), and are marked model in the datasheet. Trim is at code 100, so every figure is untrimmed.
 
 | Corner | Process | vdd | Temperature | res, cap |
 |---|---|---|---|---|
@@ -76,6 +76,10 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Rail back from the detector's middle state, µs | ≤ 5 (own row) | 0.75 | 1.09 | 0.85 |
 | Filter nodes off their live point after the ramp, mV | ≤ 20 (own row) | < 0.001 | < 0.001 | < 0.001 |
 | Chip-supply power, outputs loaded, mW | ≤ 20 at tt | 13.8 | 7.2 | 36.3 |
+| Upper edge of the model against the transistors, % | ≤ 3 | 0.62 | 0.32 | 0.96 |
+| IM3 on the model, two 150 mV pp tones at 10 and 10.2 MHz, dBc | ≤ −45 (stretch) | −54.6 | −50.0 | −53.2 |
+| Lower edge on the model, MHz | 1.5 to 2.5 (own row) | 1.939 | 1.565 | 2.392 |
+| Upper edge on the model, MHz | 30 to 50 (own row) | 38.45 | 31.62 | 46.84 |
 
 | Figure | Limit | Value | Condition |
 |---|---|---|---|
@@ -88,8 +92,6 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | THD, 5 mismatch samples | ≤ −34 dBc | −45.1 to −42.9 dBc | tt |
 | Edge drift, −40 to 125 °C (stretch) | ≤ 8% | 4.33% | tt |
 | Low-pass section Q, extracted, `signoff run signoff/biquad_hf.toml` | 0.996 to 1.058 | 1.026, 1.048, 1.029 | tt, slow_cold, fast_hot |
-| Upper edge, model against transistors | ≤ 3% | not built | |
-| IM3 on the model (stretch) | ≤ −45 dBc | not built | |
 
 The 30-sample ac runs (`make mismatch30`, schematic with biquad_hf extracted) give:
 
@@ -103,19 +105,35 @@ The edge σ budget of 2% is not met. The design review records the contributors 
 
 Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biquad_hf (extracted wiring 433 fF). The other blocks are not drawn, and their area is not estimated beyond their MIM. Summed over the cells' capacitors at the kit's 2 fF/µm², the MIM of the other blocks is 202.6 pF, of which biquad_lf holds 161.5 pF, so the MIM total is 205.2 pF (0.103 mm²) with biquad_hf's 2.7 pF. The layout of biquad_hf is shown in doc/biquad_hf_layout.png.
 
+## Model
+
+model/subgem.sv is a real-number SystemVerilog model of the filter, run in Icarus. It keeps both sides of every filter node as half their difference and their common mode, about the operating point, and advances them by one Heun step of 0.1 ns on each clock edge. Each cell is the group of inverters from one node into another, and puts a current g3·v³ + g2·v² − gm·v − gout·vout into its output node, which integrates it into the node's capacitance. The floating capacitors load only the difference. Node 1 of biquad_lf is kept as the charge between the input capacitors C1 and its cells, driven at the input pins. The buffers are a Thevenin source, their gain and output resistance, into the 2 pF and 10 kΩ load. Real-valued nets have no gate-level mapping, so only the model's structure (one clocked update a step) is synthesisable.
+
+The square term is not in the specification's form of a cell. It is kept because the units' square term, about gm per volt, drives the nodes' common mode at twice the tone frequency, and the next cells' square terms mix it back into the difference at third order. Without it the model's IM3 was 7 to 19 dB better than a transistor two-tone record (failure note "Model IM3 optimistic on a half circuit").
+
+The command bench model (model/bench.py, with model/characterise.py) runs at each corner on the netlist that signoff gives, with biquad_hf extracted, and writes every file into its run folder under build/:
+
+1. It runs the ac bench of the whole filter as the reference and keeps its operating point.
+2. It sweeps every cell of both biquads in gate and drain (±150 mV in 10 mV steps) at the operating point that vreg and vq give there, fits a polynomial of total degree five over ±100 mV, and measures the cells' input and output capacitance, the MIM capacitors and the buffer in the same deck. The other capacitors, biquad_hf's extracted wiring included, are read from the netlist.
+3. It writes the parameters as the package subgem_params.sv.
+4. It runs the model in Icarus, once for a 1 mV input step, whose record gives the transfer and the edges, and once for two tones of 150 mV pp at 10 and 10.2 MHz, whose last 5 µs give IM3.
+
+A self or crossed cell always sees its output at plus or minus its input, so its square and cubic terms take the mixed terms along that line. A forward cell keeps its gate terms, and its terms in its own output voltage go to the self cell of that node. A planted fault (tests/faults/lf_capacitors_short.patch, every biquad_lf capacitor 15% short) moves the model's lower edge to 2.81 MHz at fast_hot, out of its own row's window.
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole filter at tt: the ac bench (edges, ripple, peak gain) and the thd bench (THD and gain at 10 MHz) |
-| `make check` | runs the tests of the measurement scripts, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make check` | runs the tests of the measurement scripts and of the model, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make review` | the runs kept outside sign-off for the design review, recorded in doc/design_review.rst |
 | `make mismatch30` | 30-sample ac runs at tt, slow_cold and fast_hot, printing each edge's σ and the count of samples inside its window |
 | `make crossings` | the crossings outside the locked corners (signoff/review/crossings.toml), printing the trim code that brings a missed band back |
 | `make layout` | draws biquad_hf into build/layout/biquad_hf.gds; `make layout-plot` redraws doc/biquad_hf_layout.png from it |
+| `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib added by `make plots` only), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 18 s, of which the spec check of the sign-off run took 214 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 18 s, of which the spec check of the sign-off run took 214 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
@@ -125,8 +143,9 @@ Every row not met and every part not built yet stands in signoff/pending with it
 |---|---|
 | cells/ | one subcircuit a file and the top-level netlist |
 | benches/ | one ngspice deck a bench, named as the sign-off rows name them |
-| scripts/ | edge finder, FFT THD script, summaries of the mismatch and trim runs, the ngspice raw-file reader and the datasheet plots |
-| tests/ | tests of the scripts; cases/ holds their inputs and the script that wrote them |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list, and in review/ the crossing configuration that CI does not run |
+| model/ | the real-number SystemVerilog model, its testbench, and the characterisation and bench scripts of the model bench |
+| scripts/ | edge finder, FFT script for THD and IM3, summaries of the mismatch and trim runs, the ngspice raw-file reader and the datasheet plots |
+| tests/ | tests of the scripts and the model, and the planted faults in faults/; cases/ holds their inputs and the script that wrote them |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list, and in review/ the crossing and linearity configurations that CI does not run |
 | layout/ | the klayout.db script that draws biquad_hf and the script that plots it |
 | doc/ | datasheet and its plots, design review, the notes on design failures and the layout picture |
