@@ -90,12 +90,20 @@ def step_response(step, data, amplitude, frequency=GRID):
     return (1 - z_inverse) * (phase @ output) / amplitude
 
 
-def model_figures(folder, parameters):
+def model_figures(folder, parameters, reference):
     binary = compile_model(folder, parameters)
     step, data = run_model(binary, os.path.join(folder, "step.txt"), "+step",
                            f"+amplitude={STEP_AMPLITUDE}", f"+span={STEP_SPAN}")
     gain = step_response(step, data, STEP_AMPLITUDE)
     band = edges.band(GRID, 20 * np.log10(np.abs(gain)), "model")
+
+    # largest gain difference between the transistors' own edges
+    frequency, gain_db, edges_of = reference
+    inside = (frequency >= edges_of["lower_edge_mhz"] * 1e6) \
+        & (frequency <= edges_of["upper_edge_mhz"] * 1e6)
+    model_db = 20 * np.log10(np.abs(step_response(step, data, STEP_AMPLITUDE, frequency[inside])))
+    band["passband_error_db"] = float(np.max(np.abs(model_db - gain_db[inside])))
+
     _, record = run_model(binary, os.path.join(folder, "tones.txt"), "+tones",
                           f"+amplitude={TONE_AMPLITUDE}", f"+fa={TONE_A}", f"+fb={TONE_B}",
                           f"+settle={TONE_SETTLE}", f"+span={TONE_SPAN}")
@@ -119,14 +127,15 @@ def main(argv=None):
         with open(os.path.join(args.folder, "reference.sp"), "w") as handle:
             handle.write(reference_deck(args.header, args.netlist))
         characterise.run_ngspice(args.folder, "reference.sp")
-        reference = edges.edges(os.path.join(args.folder, "ac.raw"))
+        frequency, gain_db = edges.response(os.path.join(args.folder, "ac.raw"))
+        reference = edges.band(frequency, gain_db, "transistor ac")
 
         found = characterise.characterise(args.folder, args.header, args.netlist, args.vdd,
                                           os.path.join(args.folder, "op.raw"),
                                           os.path.join(ROOT, "cells", "subgem.spice"))
         parameters = os.path.join(args.folder, "subgem_params.sv")
         characterise.write_parameters(parameters, found, args.netlist)
-        band, im3 = model_figures(args.folder, parameters)
+        band, im3 = model_figures(args.folder, parameters, (frequency, gain_db, reference))
     except (ModelError, rawfile.RawFileError, edges.EdgeError, thd.ThdError, OSError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1
@@ -139,6 +148,7 @@ def main(argv=None):
         "upper_edge_mhz": band["upper_edge_mhz"],
         "lower_edge_mhz": band["lower_edge_mhz"],
         "ripple_db": band["ripple_db"],
+        "passband_error_db": band["passband_error_db"],
         "reference_upper_edge_mhz": reference["upper_edge_mhz"],
         "reference_lower_edge_mhz": reference["lower_edge_mhz"],
         "rail_v": found["op"]["vreg"],
