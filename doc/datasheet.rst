@@ -241,7 +241,7 @@ Every figure of the table below is from the sign-off run ``signoff run signoff/s
      - none
      - 0.08
      - 0.05
-     - 0.09
+     - 0.10
      - model
    * - IM3, two 150 mV pp tones at 10 and 10.2 MHz, dBc
      - ≤ −45 (stretch)
@@ -284,7 +284,7 @@ The figures below are taken at one condition each.
      - ``signoff run signoff/subgem.toml``
    * - Regulated unit gm spread, 2.5 to 5.0 V
      - ≤ 2%
-     - 0.059%
+     - 0.058%
      - tt
      - schematic
      - ``signoff run signoff/subgem.toml``

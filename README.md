@@ -77,6 +77,7 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Filter nodes off their live point after the ramp, mV | ≤ 20 (own row) | < 0.001 | < 0.001 | < 0.001 |
 | Chip-supply power, outputs loaded, mW | ≤ 20 at tt | 13.8 | 7.2 | 36.3 |
 | Upper edge of the model against the transistors, % | ≤ 3 | 0.62 | 0.32 | 0.96 |
+| Gain of the model against the transistors, largest difference between the edges, dB | none | 0.08 | 0.05 | 0.10 |
 | IM3 on the model, two 150 mV pp tones at 10 and 10.2 MHz, dBc | ≤ −45 (stretch) | −54.6 | −50.0 | −53.2 |
 | Lower edge on the model, MHz | 1.5 to 2.5 (own row) | 1.939 | 1.565 | 2.392 |
 | Upper edge on the model, MHz | 30 to 50 (own row) | 38.45 | 31.62 | 46.84 |
@@ -84,7 +85,7 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Figure | Limit | Value | Condition |
 |---|---|---|---|
 | Upper edge shift, 2.5 to 5.0 V | ≤ 2% | 0.36% | tt |
-| Regulated unit gm, 2.5 to 5.0 V | ≤ 2% | 0.059% | tt |
+| Regulated unit gm, 2.5 to 5.0 V | ≤ 2% | 0.058% | tt |
 | Input-referred noise, 2 to 40 MHz | ≤ 400 µVrms | 165 µVrms | tt, 125 °C |
 | Lower edge, 10 mismatch samples | 1.5 to 2.5 MHz | 1.780 to 1.999 MHz | tt |
 | Upper edge, 10 mismatch samples | 30 to 50 MHz | 36.67 to 39.26 MHz | tt |
@@ -133,7 +134,7 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the run ends SIGNOFF OPEN, with every failing item on the pending list signoff/pending. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 18 s, of which the spec check of the sign-off run took 214 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. Both configurations now end SIGNOFF PASS: every row of the specification and every own row is met. The items still on signoff/pending are not rows that signoff judges but budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the Q loop's gain at slow_cold, and the crossings that need a trim code), each with its figure, and they stay open. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 23 s, of which the spec check of the sign-off run took 191 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
