@@ -10,12 +10,24 @@ module testbench;
 
   logic clk = 1'b0;
   real vin = 0.0;
-  real vout, value;
+  real vout;
   real amplitude, frequency_a, frequency_b, settle, span, time_s;
   integer steps, skip, step, file;
   string out_path, node;
 
   subgem_model dut (.clk(clk), .vin(vin), .vout(vout));
+
+  function automatic real probe(input string name);
+    if (name == "vout") return vout;
+    if (name == "lf2_d") return dut.lf2_d;
+    if (name == "lf2_c") return dut.lf2_c;
+    if (name == "hf1_d") return dut.hf1_d;
+    if (name == "hf1_c") return dut.hf1_c;
+    if (name == "hf2_d") return dut.hf2_d;
+    if (name == "hf2_c") return dut.hf2_c;
+    $fatal(1, "no node %s in the model", name);
+    return 0.0;
+  endfunction
 
   initial begin
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out=FILE given");
@@ -23,9 +35,7 @@ module testbench;
     if (!$value$plusargs("span=%f", span)) $fatal(1, "no +span=S given");
     if (!$value$plusargs("settle=%f", settle)) settle = 0.0;
     if (!$value$plusargs("node=%s", node)) node = "vout";
-    if (node != "vout" && node != "lf2_d" && node != "lf2_c" && node != "hf1_d"
-        && node != "hf1_c" && node != "hf2_d" && node != "hf2_c")
-      $fatal(1, "no node %s in the model", node);
+    void'(probe(node));
     if ($test$plusargs("tones")) begin
       if (!$value$plusargs("fa=%f", frequency_a) || !$value$plusargs("fb=%f", frequency_b))
         $fatal(1, "+tones needs +fa=HZ and +fb=HZ");
@@ -48,15 +58,7 @@ module testbench;
         vin = amplitude;
       #(STEP * 0.5e9) clk = 1'b1;
       #(STEP * 0.5e9) clk = 1'b0;
-
-      if (node == "lf2_d") value = dut.lf2_d;
-      else if (node == "lf2_c") value = dut.lf2_c;
-      else if (node == "hf1_d") value = dut.hf1_d;
-      else if (node == "hf1_c") value = dut.hf1_c;
-      else if (node == "hf2_d") value = dut.hf2_d;
-      else if (node == "hf2_c") value = dut.hf2_c;
-      else value = vout;
-      if (step >= skip) $fdisplay(file, "%.9e %.12e %.12e", time_s, vin, value);
+      if (step >= skip) $fdisplay(file, "%.9e %.12e %.12e", time_s, vin, probe(node));
     end
     $fclose(file);
     $finish;
