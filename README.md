@@ -119,7 +119,7 @@ The command bench model (model/bench.py, with model/characterise.py) runs at eac
 3. It writes the parameters as the package subgem_params.sv.
 4. It runs the model in Icarus, once for a 1 mV input step, whose record gives the transfer and the edges, and once for two tones of 150 mV pp at 10 and 10.2 MHz, whose last 5 µs give IM3.
 
-A self or crossed cell always sees its output at plus or minus its input, so its square and cubic terms take the mixed terms along that line. A forward cell keeps its gate terms, and its terms in its own output voltage go to the self cell of that node. A planted fault (tests/faults/lf_capacitors_short.patch, every biquad_lf capacitor 15% short) moves the model's lower edge to 2.81 MHz at fast_hot, out of its own row's window.
+A self or crossed cell always sees its output at plus or minus its input, so its square and cubic terms take the mixed terms along that line. A forward cell keeps its gate terms, and its terms in its own output voltage go to the self cell of that node. A planted fault (tests/faults/lf_capacitors_short.patch, every biquad_lf capacitor 15% short) moves the model's lower edge to 2.81 MHz at fast_hot in the fault check of the sign-off run, out of its own row's window.
 
 ## Use
 
