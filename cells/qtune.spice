@@ -69,40 +69,40 @@ xsb4p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464
 xsb5p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsb6p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsb7p qb qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* fixed cross pairs, 0.083 unit narrower than the filter's node 2
-* the replica then sits at gm/12 and the filter nodes near zero net conductance
-xxa0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa2n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa3n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa4n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa5n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa6n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa7n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxa0p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa1p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa2p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa3p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa4p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa5p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa6p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxa7p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb3n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb4n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb5n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb6n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb7n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xxb0p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb1p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb2p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb3p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb4p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb5p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb6p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xxb7p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.78 l=0.35 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+* fixed cross pairs, 0.077 unit narrower than the filter's node 2
+* full loop gain lifts section q about 3% from tt to slow_cold, so q is set 1.5% low at tt to centre the spread
+xxa0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa2n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa3n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa4n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa5n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa6n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa7n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxa0p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa1p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa2p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa3p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa4p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa5p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa6p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxa7p qa qb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb0n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb1n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb2n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb3n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb4n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb5n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb6n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb7n qb qa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=0.35 ad=0.1377 as=0.1377 pd=1.53 ps=1.53
+xxb0p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb1p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb2p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb3p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb4p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb5p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb6p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
+xxb7p qb qa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.81 l=0.35 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
 * tuning cross pairs on vq, as the filter's node 2
 xta0n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 xta1n qa qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
@@ -138,11 +138,11 @@ xtb6p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=
 xtb7p qb qa vq vq sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * level shift into the amplifier's input range
-* bulk at source, the replica's follower size
-xfqa vss qa shift_qa shift_qa sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfqb vss qb shift_qb shift_qb sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfra vss qref_a shift_ra shift_ra sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfrb vss qref_b shift_rb shift_rb sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bulk at source, wide and short so vsg stays near threshold and the amplifier's tails sit low at 2.5 V
+xfqa vss qa shift_qa shift_qa sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xfqb vss qb shift_qb shift_qb sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xfra vss qref_a shift_ra shift_ra sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xfrb vss qref_b shift_rb shift_rb sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * 10 uA of vbp each
 xfiqa shift_qa vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfiqb shift_qb vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -171,8 +171,9 @@ xc2 vdd shift_qb clamp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as
 xct clamp_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * vq device
-* 20/0.5 um holds vq at every locked corner; at ff, 125 C and 2.5 V its gate bottoms out and vq stops at 1.24 V
-xqp vq qgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 2 x 50/0.5 um keeps its gate above the amplifier's output floor at 2.5 V, up to vq 1.6 V at ff and 125 C
+xqp0 vq qgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xqp1 vq qgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * 2 pF to vdd, dominant pole
 xcg0 qgate vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcg1 qgate vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
