@@ -170,69 +170,6 @@ xc2 vdd shift_qb clamp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as
 * 15 uA of vbn, three times a pair's tail
 xct clamp_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* vq ceiling
-* a bandgap sets the trip, because vq may need 1.6 V at ff, 125 C and no threshold holds 1.8 V over the corners
-* bandgap amplifier, pmos inputs at vbe
-xrt ref_tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 160 um2 a side: under a millivolt of offset, which the bandgap multiplies by ten
-xr1 ref_mirror ref_a ref_tail ref_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr2 ref_out ref_b ref_tail ref_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr3 ref_mirror ref_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr4 ref_out ref_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 1 pF, dominant pole of the bandgap loop
-xrc ref_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* ptat current, about 3 uA a branch
-xrn ref_drive ref_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrp0 ref_drive ref_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrpa ref_a ref_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrpb ref_b ref_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrpg vbg ref_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* pnp 1 to 8
-xqa vss vss ref_a sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb0 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb1 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb2 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb3 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb4 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb5 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb6 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqb7 vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40
-* about 18 kohm, vt ln 8 across it
-xrr1 ref_b ref_e vss sky130_fd_pr__res_high_po w=1.41 l=80
-* 9.5 times xrr1 for a flat vbg
-xrr3 vbg ref_g vss sky130_fd_pr__res_high_po w=1.41 l=760
-xqg vss vss ref_g sky130_fd_pr__pnp_05v5_W3p40L3p40
-* bandgap start-up
-* two in series, longest binned l: a few na once vbg is up
-xrs1 ref_pull vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs2 ref_start vss ref_pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs3 ref_start vbg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrs4 ref_drive ref_start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* divider, 0.71 of vq: trips at 1.70 V
-xrd1 vq ceiling_sense vss sky130_fd_pr__res_high_po w=0.69 l=322
-xrd2 ceiling_sense vss vss sky130_fd_pr__res_high_po w=0.69 l=788
-* ceiling comparator
-* a pair on the divided vq against the bandgap; only the current beyond half the tail reaches qamp,
-* so nothing flows below the trip
-xe1 ceiling_mid ceiling_sense ceiling_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xe2 vdd vbg ceiling_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 5 uA tail from a wide mirror: the pair's inputs sit at 1.2 V, so the tail has only 0.25 V at slow_cold
-xebp ceiling_bias vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xeb ceiling_bias ceiling_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xet ceiling_tail ceiling_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* half the tail, as xebp
-xel ceiling_mid vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* excess current, mirrored eight times into qamp: 10 uA, what the amplifier can sink, needs three quarters of the tail
-xed ceiling_mid ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo0 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo1 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo2 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo3 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo4 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo5 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo6 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeo7 qamp ceiling_mid vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * vq device
 * 2 x 50/0.5 um keeps its gate above the amplifier's output floor at 2.5 V, up to vq 1.6 V at ff and 125 C
 xqp0 vq qgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -266,18 +203,4 @@ cwshift_qa shift_qa vss 5f
 cwshift_qb shift_qb vss 5f
 cwshift_ra shift_ra vss 5f
 cwshift_rb shift_rb vss 5f
-cwref_tail ref_tail vss 5f
-cwref_mirror ref_mirror vss 5f
-cwref_out ref_out vss 5f
-cwref_drive ref_drive vss 5f
-cwref_a ref_a vss 5f
-cwref_b ref_b vss 5f
-cwref_e ref_e vss 5f
-cwref_g ref_g vss 5f
-cwvbg vbg vss 5f
-cwref_start ref_start vss 5f
-cwceiling_sense ceiling_sense vss 5f
-cwceiling_tail ceiling_tail vss 5f
-cwceiling_mid ceiling_mid vss 5f
-cwceiling_bias ceiling_bias vss 5f
 .ends qtune

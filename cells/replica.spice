@@ -127,8 +127,11 @@ xr47 tap_b1 tap_b0 vss sky130_fd_pr__res_high_po w=2.85 l=3.03
 * vreg mirror
 * 10 uA of vbr; 24/3 um for matching, w/l 8 keeps vsd - vdsat above 0.1 V at ff, 125 C
 xpref mirror mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* string top current, i0 = 10 uA
-xptop tap_a0 mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* string top current, i0 = 10 uA: two stacks of two, four times the mirror device area for matching; w 25.6 makes up the stack loss
+xptop0 top0 mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=25.6 l=3 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xptop1 tap_a0 mirror top0 vreg sky130_fd_pr__pfet_01v8_lvt w=25.6 l=3 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xptop2 top1 mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=25.6 l=3 ad=7.424 as=7.424 pd=51.78 ps=51.78
+xptop3 tap_a0 mirror top1 vreg sky130_fd_pr__pfet_01v8_lvt w=25.6 l=3 ad=7.424 as=7.424 pd=51.78 ps=51.78
 * bridge source, 30 i0, in copies of the reference for a true ratio
 xpbr0 outa mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpbr1 outa mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -164,11 +167,15 @@ xpbr29 outa mirror vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.9
 * vbr sinks
 * 10 uA reference of the vreg mirror
 xnref mirror vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* string bottom current, i0 = 10 uA: two stacks of two, four times the vbr device area for matching; w 5.5 makes up the stack loss
-xnbot0 tap_b0 vbr bottom0 vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xnbot1 bottom0 vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xnbot2 tap_b0 vbr bottom1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xnbot3 bottom1 vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* string bottom current, i0 = 10 uA: two stacks of four, about 18 times the vbr device area for matching; w 11.4 makes up the stack loss
+xnbot0 tap_b0 vbr bottom0_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot1 bottom0_0 vbr bottom0_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot2 bottom0_1 vbr bottom0_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot3 bottom0_2 vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot4 tap_b0 vbr bottom1_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot5 bottom1_0 vbr bottom1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot6 bottom1_1 vbr bottom1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xnbot7 bottom1_2 vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=2 ad=3.306 as=3.306 pd=23.38 ps=23.38
 * bridge sink, 30 i0
 xnbr outb vbr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
@@ -249,9 +256,9 @@ xrs1 deg1 tail vss sky130_fd_pr__res_high_po w=0.69 l=210
 xrs2 deg2 tail vss sky130_fd_pr__res_high_po w=0.69 l=210
 * 5 uA of vbn keeps the drop on rs small
 xm5 tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* mirror load at 2.5 uA
-xm3 amp_diode amp_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4 gate amp_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror load at 2.5 uA; w/l 5 at nine times the area of a 10/2 device, for offset
+xm3 amp_diode amp_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm4 gate amp_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * rail detector
 * releases near vreg 0.88 V at tt against 25 uA, re-arms near 0.78 V against 5 uA
@@ -294,8 +301,14 @@ cw_inb inb vss 5f
 cw_mid mid vss 5f
 cw_tap_a0 tap_a0 vss 5f
 cw_tap_b0 tap_b0 vss 5f
-cw_bottom0 bottom0 vss 5f
-cw_bottom1 bottom1 vss 5f
+cw_top0 top0 vss 5f
+cw_top1 top1 vss 5f
+cw_bottom0_0 bottom0_0 vss 5f
+cw_bottom0_1 bottom0_1 vss 5f
+cw_bottom0_2 bottom0_2 vss 5f
+cw_bottom1_0 bottom1_0 vss 5f
+cw_bottom1_1 bottom1_1 vss 5f
+cw_bottom1_2 bottom1_2 vss 5f
 cw_mirror mirror vss 5f
 cw_shift_a shift_a vss 5f
 cw_shift_b shift_b vss 5f

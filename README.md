@@ -58,49 +58,50 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Lower edge, MHz | 1.5 to 2.5 | 1.945 | 1.568 | 2.397 |
-| Upper edge, MHz | 30 to 50 | 38.69 | 31.72 | 47.30 |
-| Passband ripple, dB | ≤ 2 | 0.98 | 1.02 | 1.00 |
-| Gain at 10 MHz, whole circuit, dB | −3 to 3 | 0.03 | −0.17 | −0.15 |
-| THD, 300 mV pp at 10 MHz, dBc | ≤ −34 | −45.8 | −44.2 | −48.5 |
-| Rail loop phase margin, degrees | ≥ 50 | 86.2 | 84.2 | 86.8 |
-| Q loop phase margin, degrees | ≥ 50 (own row) | 87.1 | 111.5 | 89.1 |
-| High-pass section Q | 0.980 to 1.040 (own row) | 1.008 | 1.027 | 1.019 |
-| Low-pass section Q, extracted | 0.996 to 1.058 (own row) | 1.026 | 1.048 | 1.029 |
-| Rail within 1% after a 1 µs ramp, µs | ≤ 5 | 2.65 | 4.13 | 2.24 |
-| Rail peak, V | ≤ 1.95 | 1.285 | 1.449 | 1.182 |
-| Settled rail, V | ≤ 1.8 | 1.284 | 1.433 | 1.182 |
-| Reference current within 5%, µs | ≤ 5 | 1.54 | 4.41 | 1.26 |
-| vq within 1% after the ramp, µs | ≤ 5 (own row) | 3.23 | 4.49 | 2.75 |
-| Highest vq, equal to its settled value, V | ≤ 1.8 (own row) | 1.308 | 1.454 | 1.585 |
-| Rail back from the detector's middle state, µs | ≤ 5 (own row) | 0.75 | 1.09 | 0.85 |
+| Lower edge, MHz | 1.5 to 2.5 | 1.951 | 1.571 | 2.413 |
+| Upper edge, MHz | 30 to 50 | 38.53 | 31.72 | 47.29 |
+| Passband ripple, dB | ≤ 2 | 0.90 | 1.00 | 0.91 |
+| Gain at 10 MHz, whole circuit, dB | −3 to 3 | −0.01 | −0.18 | −0.18 |
+| THD, 300 mV pp at 10 MHz, dBc | ≤ −34 | −45.9 | −44.3 | −48.6 |
+| Rail loop phase margin, degrees | ≥ 50 | 82.9 | 78.7 | 85.9 |
+| Q loop phase margin, degrees | ≥ 50 (own row) | 83.1 | 82.5 | 87.1 |
+| Q loop dc gain, dB | none | 42.0 | 41.0 | 34.6 |
+| High-pass section Q | 0.980 to 1.040 (own row) | 0.994 | 1.023 | 1.006 |
+| Low-pass section Q, extracted | 0.996 to 1.058 (own row) | 1.011 | 1.044 | 1.016 |
+| Rail within 1% after a 1 µs ramp, µs | ≤ 5 | 2.69 | 4.27 | 2.27 |
+| Rail peak, V | ≤ 1.95 | 1.286 | 1.454 | 1.184 |
+| Settled rail, V | ≤ 1.8 | 1.284 | 1.434 | 1.184 |
+| Reference current within 5%, µs | ≤ 5 | 1.54 | 4.51 | 1.27 |
+| vq within 1% after the ramp, µs | ≤ 5 (own row) | 3.08 | 4.47 | 2.38 |
+| Highest vq, equal to its settled value, V | ≤ 1.8 (own row) | 1.286 | 1.451 | 1.563 |
+| Rail back from the detector's middle state, µs | ≤ 5 (own row) | 0.72 | 1.26 | 0.88 |
 | Filter nodes off their live point after the ramp, mV | ≤ 20 (own row) | < 0.001 | < 0.001 | < 0.001 |
 | Chip-supply power, outputs loaded, mW | ≤ 20 at tt | 13.8 | 7.2 | 36.3 |
-| Upper edge of the model against the transistors, % | ≤ 3 | 0.62 | 0.32 | 0.96 |
+| Upper edge of the model against the transistors, % | ≤ 3 | 0.84 | 0.38 | 1.17 |
 | Gain of the model against the transistors, largest difference between the edges, dB | none | 0.08 | 0.05 | 0.10 |
-| IM3 on the model, two 150 mV pp tones at 10 and 10.2 MHz, dBc | ≤ −45 (stretch) | −54.6 | −50.0 | −53.2 |
-| Lower edge on the model, MHz | 1.5 to 2.5 (own row) | 1.939 | 1.565 | 2.392 |
-| Upper edge on the model, MHz | 30 to 50 (own row) | 38.45 | 31.62 | 46.84 |
+| IM3 on the model, two 150 mV pp tones at 10 and 10.2 MHz, dBc | ≤ −45 (stretch) | −54.4 | −49.9 | −53.3 |
+| Lower edge on the model, MHz | 1.5 to 2.5 (own row) | 1.949 | 1.569 | 2.412 |
+| Upper edge on the model, MHz | 30 to 50 (own row) | 38.21 | 31.60 | 46.74 |
 
 | Figure | Limit | Value | Condition |
 |---|---|---|---|
-| Upper edge shift, 2.5 to 5.0 V | ≤ 2% | 0.36% | tt |
-| Regulated unit gm, 2.5 to 5.0 V | ≤ 2% | 0.058% | tt |
+| Upper edge shift, 2.5 to 5.0 V | ≤ 2% | 0.14% | tt |
+| Regulated unit gm, 2.5 to 5.0 V | ≤ 2% | 0.033% | tt |
 | Input-referred noise, 2 to 40 MHz | ≤ 400 µVrms | 165 µVrms | tt, 125 °C |
-| Lower edge, 10 mismatch samples | 1.5 to 2.5 MHz | 1.780 to 1.999 MHz | tt |
-| Upper edge, 10 mismatch samples | 30 to 50 MHz | 36.67 to 39.26 MHz | tt |
-| Ripple, 10 mismatch samples | ≤ 2 dB | 0.85 to 1.38 dB | tt |
-| THD, 5 mismatch samples | ≤ −34 dBc | −45.1 to −42.9 dBc | tt |
-| Edge drift, −40 to 125 °C (stretch) | ≤ 8% | 4.33% | tt |
-| Low-pass section Q, extracted, `signoff run signoff/biquad_hf.toml` | 0.996 to 1.058 | 1.026, 1.048, 1.029 | tt, slow_cold, fast_hot |
+| Lower edge, 10 mismatch samples | 1.5 to 2.5 MHz | 1.894 to 2.116 MHz | tt |
+| Upper edge, 10 mismatch samples | 30 to 50 MHz | 35.44 to 39.42 MHz | tt |
+| Ripple, 10 mismatch samples | ≤ 2 dB | 0.92 to 1.30 dB | tt |
+| THD, 5 mismatch samples | ≤ −34 dBc | −46.5 to −41.1 dBc | tt |
+| Edge drift, −40 to 125 °C (stretch) | ≤ 8% | 4.23% | tt |
+| Low-pass section Q, extracted, `signoff run signoff/biquad_hf.toml` | 0.996 to 1.058 | 1.011, 1.044, 1.016 | tt, slow_cold, fast_hot |
 
 The 30-sample ac runs (`make mismatch30`, schematic with biquad_hf extracted) give:
 
 | Corner | Lower edge σ | Lower edges inside | Upper edge σ | Upper edges inside | Ripple, largest |
 |---|---|---|---|---|---|
-| tt | 3.37% | 30 of 30 | 3.37% | 30 of 30 | 1.60 dB |
-| slow_cold | 4.60% | 28 of 30 | 5.16% | 23 of 30 | 1.45 dB |
-| fast_hot | 2.86% | 29 of 30 | 2.81% | 30 of 30 | 2.20 dB |
+| tt | 2.81% | 30 of 30 | 3.33% | 30 of 30 | 1.30 dB |
+| slow_cold | 4.93% | 30 of 30 | 5.58% | 19 of 30 | 1.60 dB |
+| fast_hot | 1.84% | 28 of 30 | 2.30% | 30 of 30 | 1.37 dB |
 
 The edge σ budget of 2% is not met. The design review records the contributors and the attempts, and the crossings outside the locked corners with the trim codes that bring them back.
 
@@ -134,7 +135,7 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. Both configurations now end SIGNOFF PASS: every row of the specification and every own row is met. The items still on signoff/pending are not rows that signoff judges but budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the Q loop's gain at slow_cold, and the crossings that need a trim code), each with its figure, and they stay open. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 23 s, of which the spec check of the sign-off run took 191 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. Both configurations now end SIGNOFF PASS: every row of the specification and every own row is met. The items still on signoff/pending are not rows that signoff judges but budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings that need a trim code, and vq settling in one slow_cold start-up sample), each with its figure, and they stay open. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 23 s, of which the spec check of the sign-off run took 191 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
