@@ -135,7 +135,7 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. Both configurations now end SIGNOFF PASS: every row of the specification and every own row is met. The items still on signoff/pending are not rows that signoff judges but budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings that need a trim code, and vq settling in one slow_cold start-up sample), each with its figure, and they stay open. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 4 min 23 s, of which the spec check of the sign-off run took 191 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. Both configurations now end SIGNOFF PASS: every row of the specification and every own row is met. The items still on signoff/pending are not rows that signoff judges but budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings that need a trim code, and vq settling in one slow_cold start-up sample), each with its figure, and they stay open. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 5 min 26 s, of which the spec check of the sign-off run took 244 s.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
