@@ -523,7 +523,7 @@ Crossings
      - vq settles within 1% by 4.11 to 5.001 µs against the 5 µs of its own row. The rail meets its rows in all ten.
    * - 10 start-up samples at fast_hot
      - yes
-     - every rail row met, vq at most 1.779 V
+     - every rail row met, vq at most 1.714 V
    * - 100 µs supply ramp at tt, slow_cold and fast_hot
      - yes
-     - rail peak within 1.0 mV of the settled rail, vq within 2 mV, filter nodes at their live points
+     - rail peak within 1.7 mV of the settled rail, filter nodes at their live points. vq overshoots its settled value by 92 mV at tt and 58 mV at slow_cold (peak 1.377 and 1.508 V) and 2 mV at fast_hot

@@ -2,7 +2,7 @@
 
 Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz, built at transistor level on SKY130 for the receive path of a wired broadband transceiver. The transconductors are Nauta inverter cells. Their gm follows (vreg + Vtp − Vtn)·sqrt(βn·βp), so the inverter rail vreg is used as the tuning input. A replica Nauta array is held to the conductance of a res_high_po string by a degenerated five-transistor error amplifier, which drives a thick-oxide PMOS pass device from the chip supply. Each section frequency is then set by a resistor and a MIM capacitor, and the band holds across a 2.5 to 5.0 V chip supply and −40 to 125 °C.
 
-The response is split into a high-pass and a low-pass section, close to the Chebyshev prototype's Q of 1.027 in both (1.008 and 1.026 at tt), with Q set by the capacitor ratio. The units' output conductance follows the corner, so the crossed inverters of every common-mode set are split into a fixed part on vreg and a tuning part on a second rail, vq. A Q replica in qtune, eight copies of a filter node pair, holds vq so that the node pair's dc gain equals a ratio of taps on the reference string. This is Nauta's separate supply for the crossed inverters, closed in a loop.
+The response is split into a high-pass and a low-pass section, close to the Chebyshev prototype's Q of 1.027 in both (0.994 and 1.011 at tt), with Q set by the capacitor ratio. The units' output conductance follows the corner, so the crossed inverters of every common-mode set are split into a fixed part on vreg and a tuning part on a second rail, vq. A Q replica in qtune, eight copies of a filter node pair, holds vq so that the node pair's dc gain equals a ratio of taps on the reference string. This is Nauta's separate supply for the crossed inverters, closed in a loop.
 
 ```
  vdd 2.5-5.0 V ──┬──────────────┬──────────────────┬────────────────┬────────────────────────┐
