@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity clean
+.PHONY: rtl sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed:
@@ -20,9 +20,26 @@ $(VENV)/.installed:
 	$(VENV)/bin/pip install --no-cache-dir --quiet numpy pytest klayout matplotlib
 	touch $@
 
-sim: venv
-	$(SIM) ac --corner tt
-	$(SIM) thd --corner tt
+# the whole filter at tt, no mismatch samples
+sim: venv layout rtl
+	$(SIM) ac thd --corner tt --samples 0 -j 2
+
+# trimcal for icarus, and its synthesised view for the analog benches
+RTL := build/rtl
+rtl: $(RTL)/trimcal.vvp $(RTL)/trimcal.spice
+
+$(RTL)/trimcal.vvp: rtl/trimcal.sv
+	mkdir -p $(RTL)
+	iverilog -g2012 -o $@ $<
+
+$(RTL)/trimcal.json: rtl/trimcal.sv
+	mkdir -p $(RTL)
+	yosys -q -p "read_slang $<; synth -flatten -top trimcal; \
+	  dfflegalize -cell \$$_DFF_P_ 01 -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01; \
+	  abc -g AND,OR,XOR,MUX; opt_clean; check -assert; write_json $@"
+
+$(RTL)/trimcal.spice: $(RTL)/trimcal.json scripts/logic_view.py
+	python3 scripts/logic_view.py $< $@
 
 test: venv
 	$(VENV)/bin/python -m pytest -q -rs tests
@@ -33,7 +50,7 @@ layout: venv
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/biquad_hf.gds doc/biquad_hf_layout.png
 
-signoff: venv layout
+signoff: venv layout rtl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -122,7 +139,7 @@ PLOTS := build/plots
 
 # the power row's 20 mW holds at tt only, so the fast_hot start-up run misses it and signoff
 # exits 1; only a run that gives no figures stops the plots
-plots: venv layout
+plots: venv layout rtl
 	@$(RECORD); mkdir -p $(PLOTS); \
 	record $(PLOTS)/corners.log $(SIM) ac startup --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
 	  --out $(PLOTS)/corners; \

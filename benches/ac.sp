@@ -1,7 +1,13 @@
 subgem ac response
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 
 vsup vdd 0 {vdd}
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
 
 * trim pins driven to the code's levels through trim_series, which a run may raise to leave them open
 .param trim_code = 4
@@ -19,7 +25,7 @@ vsign gn 0 dc 0 ac -0.5
 rsp gp inp 25
 rsn gn inn 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 
 * next stage
 clp outp 0 2p

@@ -1,7 +1,13 @@
 subgem rail detector forced into its middle state
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 
 vsup vdd 0 {vdd}
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -10,7 +16,7 @@ vtrim0 trim0 0 0
 rsp inp 0 25
 rsn inn 0 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 
 * next stage
 clp outp 0 2p

@@ -1,13 +1,19 @@
 subgem unit-pair gm, unregulated rail and regulated chip supply
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 
 vsup vdd 0 {vdd}
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 rsp inp 0 25
 rsn inn 0 25
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 clp outp 0 2p
 rlp outp 0 10k
 cln outn 0 2p

@@ -1,7 +1,14 @@
 subgem tuning-loop gains, rail loop and q loop
 * the blocks are wired as in the top level, with a tian probe where each amplifier meets its pass gate
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 vsup vdd 0 {vdd}
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
+
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -9,7 +16,7 @@ rsp inp 0 25
 rsn inn 0 25
 
 xbias vdd 0 vbn vbp vbr bias
-xrep vdd 0 vreg amp_out vbn vbp vbr trim0 trim1 trim2 vc qdrive_a qdrive_b qref_a qref_b prebias replica
+xrep vdd 0 vreg amp_out vbn vbp vbr trim0 trim1 trim2 vc qdrive_a qdrive_b qref_a qref_b prebias osc_hi osc_lo replica
 xpass vdd 0 gate vreg pass
 xq vdd 0 vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qamp qgate qtune
 xlf inp inn n1p n1n vreg vq 0 biquad_lf
@@ -48,7 +55,7 @@ vsup_top vdd_top 0 {vdd}
 vtrim2_top trim2_top 0 {vdd}
 rsp_top inp_top 0 25
 rsn_top inn_top 0 25
-xdut vdd_top 0 inp_top inn_top outp_top outn_top 0 0 trim2_top vreg_top vq_top subgem
+xdut vdd_top 0 inp_top inn_top outp_top outn_top 0 0 trim2_top vreg_top vq_top dvdd refclk cal cal_done subgem
 clp_top outp_top 0 2p
 rlp_top outp_top 0 10k
 cln_top outn_top 0 2p

@@ -1,7 +1,13 @@
 subgem high-pass section response inside the filter
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 
 vsup vdd 0 {vdd}
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -12,7 +18,7 @@ vsign gn 0 dc 0 ac -0.5
 rsp gp inp 25
 rsn gn inn 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 
 * next stage
 clp outp 0 2p

@@ -1,10 +1,16 @@
 subgem start-up from a supply ramp
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 
 * ramp from zero, 1 us unless a run sets ramp
 .param ramp = 1u
 .csparam ramp = {ramp}
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
 vtrim2 trim2 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -13,7 +19,7 @@ vtrim0 trim0 0 0
 rsp inp 0 25
 rsn inn 0 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 
 * next stage
 clp outp 0 2p

@@ -1,7 +1,13 @@
 subgem upper edge against chip supply
 .include ../cells/subgem.spice
+.include $ROOT/build/rtl/trimcal.spice
 
 vsup vdd 0 2.5
+
+* logic pins: dvdd up, reference stopped, cal low (the trim pins set the code)
+vdvdd dvdd 0 {dvdd}
+vrefclk refclk 0 0
+vcal cal 0 0
 
 * trim pins driven to the code's levels through 1 kohm
 .param trim_code = 4
@@ -18,7 +24,7 @@ vsign gn 0 dc 0 ac -0.5
 rsp gp inp 25
 rsn gn inn 25
 
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq subgem
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 
 * next stage
 clp outp 0 2p

@@ -1,4 +1,4 @@
-.subckt replica vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 mid string_a15 string_b15 tap_a0 tap_b0 prebias
+.subckt replica vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 mid string_a15 string_b15 tap_a0 tap_b0 prebias string_a11 string_b11
 
 * replica array a
 * unit inverter of the filter, input at vc plus half the tap voltage
@@ -195,11 +195,7 @@ xpcb outb outb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 xnxb outb outa vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpxb outb outa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim pins
-* minimum w, longest l: 4 to 13 uA into a pin driven the other way at 5 V
-xpu2 trim2 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd1 trim1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd0 trim0 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim code
 * static logic, size uncritical
 xnt0 trim0_n trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt0 trim0_n trim0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

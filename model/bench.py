@@ -33,6 +33,7 @@ def reference_deck(header, netlist):
         lines = handle.read().splitlines()
     out = []
     for line in lines:
+        line = line.replace("$ROOT", ROOT)
         if line.startswith(".include") and "subgem.spice" in line:
             out += [f".include {header}", f".include {netlist}",
                     f".include {os.path.join(ROOT, 'cells', 'subgem.spice')}"]
