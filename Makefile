@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity clean
+.PHONY: sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed:
@@ -41,6 +41,10 @@ signoff: venv layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# trim search logic against the oscillator model, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
 
 # runs kept outside sign-off, recorded in doc/design_review.rst
 review: section replica-op gm-mismatch trim-supply open-trim
