@@ -60,8 +60,8 @@ signoff: venv layout rtl
 check: test signoff
 
 # trim search logic against the oscillator model, in Icarus
-logic:
-	$(PYTHON) benches/logic.py
+logic: venv
+	$(SIM) logic --samples 0
 
 # runs kept outside sign-off, recorded in doc/design_review.rst
 review: section replica-op gm-mismatch trim-supply open-trim
