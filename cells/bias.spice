@@ -65,6 +65,14 @@ Xpqd nm vcp nmd nmd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 Xmb nmb nm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * matches xpqd
 Xpqb nr vcp nmb nmb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vbr start-up
+* xpa alone charges the 4 pf of vbr slowly, so xkp adds four times its current until xmd conducts
+Xkp nk vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xkw vbr ky nk vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half of xmd against a twentieth of xn1: opens xkw once xmd carries a tenth of the reference
+Xks ky nm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the only standing current of the start-up
+Xkl ky vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 98 kohm: 0.98 V at 10 uA
 Xrr nr vss vss sky130_fd_pr__res_high_po w=0.69 l=215
 * 4 pF dominant pole of the vgs/r loop; with 0.2 pF here, or 1.5 pF miller around xma, it oscillated
@@ -87,5 +95,7 @@ Cwnm nm vss 2f
 Cwnmc nmc vss 2f
 Cwnmd nmd vss 2f
 Cwnmb nmb vss 2f
+Cwnk nk vss 2f
+Cwky ky vss 2f
 
 .ends bias
