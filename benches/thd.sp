@@ -27,7 +27,8 @@ op
 let rail_op = v(vreg)
 echo "rail_op_v = $&rail_op"
 * the high-pass section rings with a 170 ns envelope, so 2 us of settling leaves the tone clean to -100 dB
-tran 0.05n 2.4u 1.9u 0.05n
+* 200 points a period resolve the harmonics, and a finer step only costs time
+tran 0.5n 2.4u 1.9u 0.5n
 write tran.raw v(inp) v(inn) v(outp) v(outn)
 .endc
 .end
