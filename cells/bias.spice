@@ -66,7 +66,7 @@ Xmb nmb nm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 * matches xpqd
 Xpqb nr vcp nmb nmb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vbr start-up
-* xpa alone charges the 4 pf of vbr slowly, so xkp adds four times its current until xmd conducts
+* xpa alone charges the 4 pF of vbr slowly, so xkp adds four times its current until xmd conducts
 Xkp nk vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xkw vbr ky nk vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half of xmd against a twentieth of xn1: opens xkw once xmd carries a tenth of the reference
