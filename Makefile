@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: rtl sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic clean
+.PHONY: rtl sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic trim-mismatch30 trim-crossings clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed:
@@ -137,6 +137,18 @@ crossings: venv
 	echo "== 100 us supply ramp"; \
 	record $$out.ramp.log $(CROSS) startup --corner tt,slow_cold,fast_hot --at ramp=100e-6 -j 2 --out $$out.ramp; \
 	exit $$status
+
+# the trim search: 30 mismatch samples at slow_cold, then the passive crossings
+trim-mismatch30: venv layout rtl
+	@$(RECORD); out=$(REVIEW)/trim30_slow_cold; \
+	record $$out.log $(SIM) trim --corner slow_cold --samples 30 -j 6 --out $$out; \
+	python3 scripts/review.py spread $$out --bench trim --corner slow_cold --samples 30 \
+	  --config signoff/subgem.toml --row trim_lower_edge --row trim_upper_edge --row trim_code_error \
+	  --show code || status=1; exit $$status
+
+trim-crossings: venv layout rtl
+	@$(RECORD); out=$(REVIEW)/trim_passive; \
+	record $$out.log $(CROSS) trim --corner passive_hot,passive_cold --samples 0 -j 2 --out $$out; exit $$status
 
 # datasheet plots into doc/, from runs kept outside sign-off
 PLOTS := build/plots

@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Trim search of the whole filter, with trimcal's RTL co-simulated in Icarus.
+
+The search runs in a transient with cal rising after the operating point. Its found code then
+drives the trim pins of a second deck, with cal low, and the ac analysis runs at that code and
+at its two neighbours. A third deck holds the oscillator alone, disabled, at the rails of the
+second, for its idle current.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import edges  # noqa: E402
+import rawfile  # noqa: E402
+
+REFCLK_PERIOD = 40e-9
+CAL_RISE = 1e-6
+SEARCH_LIMIT = 40e-6
+TAIL = 1.5e-6
+MAX_STEP = "0.5n"
+
+# ac bench at tt, code 100: signoff sim signoff/subgem.toml ac --corner tt --samples 0
+TT_UPPER_MHZ = 38.533
+# oscillator over upper edge at the third trial code, this bench at tt
+TT_RATIO = 1.0
+
+# the oscillator's integrator nodes
+OSC_NODES = ("xdut.xosc.n1p", "xdut.xosc.n1n")
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(folder, deck):
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, deck.replace(".sp", ".log")), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|mismatched|fatal|singular|timestep too small", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice {deck} failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+    return log
+
+
+def echoed(log, name):
+    match = re.search(rf"^{name} = (\S+)", log, re.M)
+    if not match:
+        raise BenchError(f"no {name} in the ngspice log")
+    return float(match[1])
+
+
+def compile_rtl(folder):
+    binary = os.path.join(folder, "trimcal.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "trimcal.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + result.stderr.strip())
+    return binary
+
+
+def cosim_cell(binary):
+    with open(os.path.join(ROOT, "cells", "trimcal.spice")) as handle:
+        text = handle.read()
+    if "$ROOT/build/rtl/trimcal.vvp" not in text:
+        raise BenchError("cells/trimcal.spice names no $ROOT/build/rtl/trimcal.vvp to replace")
+    return text.replace("$ROOT/build/rtl/trimcal.vvp", binary)
+
+
+def pins(code, vdd):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in (2, 1, 0))
+
+
+def common(header, netlist, vdd, dvdd):
+    return f""".include {header}
+.include {netlist}
+.include {os.path.join(ROOT, 'cells', 'subgem.spice')}
+
+vsup vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* input shorted through the 50 ohm source, next stage on the outputs
+rsp inp 0 25
+rsn inn 0 25
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
+clp outp 0 2p
+rlp outp 0 10k
+cln outn 0 2p
+rln outn 0 10k
+"""
+
+
+def search_deck(header, netlist, vdd, dvdd, binary):
+    stop = CAL_RISE + SEARCH_LIMIT + TAIL
+    saved = " ".join(f"v({node})" for node in
+                     ("cal_done", "xdut.osc_clk", "xdut.osc_en", "xdut.code2", "xdut.code1", "xdut.code0",
+                      "vreg", "vq") + OSC_NODES)
+    return f"""subgem trim search
+{common(header, netlist, vdd, dvdd)}
+{cosim_cell(binary)}
+{pins(4, vdd)}
+vrefclk refclk 0 pulse(0 {dvdd} {REFCLK_PERIOD / 4} 100p 100p {REFCLK_PERIOD / 2 - 100e-12} {REFCLK_PERIOD})
+vcal cal 0 pwl(0 0 {CAL_RISE} 0 {CAL_RISE + 1e-9} {dvdd})
+
+.save {saved}
+.control
+set num_threads=1
+tran {MAX_STEP} {stop} 0 {MAX_STEP}
+write search.raw {saved}
+.endc
+.end
+"""
+
+
+def ac_deck(header, netlist, vdd, dvdd, codes):
+    lines = [f"subgem ac at the found code and its neighbours",
+             common(header, netlist, vdd, dvdd),
+             f".include {os.path.join(ROOT, 'build', 'rtl', 'trimcal.spice')}",
+             pins(4, vdd),
+             "vrefclk refclk 0 0",
+             "vcal cal 0 0",
+             "vsigp inp_drive 0 dc 0 ac 0.5",
+             "vsign inn_drive 0 dc 0 ac -0.5",
+             ".save v(inp) v(inn) v(outp) v(outn) v(vreg) v(vq) v(xdut.osc_hi) v(xdut.osc_lo)",
+             ".control", "set num_threads=1"]
+    for code in codes:
+        for bit in (2, 1, 0):
+            lines.append(f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}")
+        lines += ["op",
+                  f"let rail = v(vreg)", f"echo \"rail_{code} = $&rail\"",
+                  f"let qrail = v(vq)", f"echo \"vq_{code} = $&qrail\"",
+                  f"let high = v(xdut.osc_hi)", f"echo \"osc_hi_{code} = $&high\"",
+                  f"let low = v(xdut.osc_lo)", f"echo \"osc_lo_{code} = $&low\"",
+                  "ac dec 100 100k 1g",
+                  f"write ac_{code}.raw v(inp) v(inn) v(outp) v(outn)"]
+    lines += [".endc", ".end", ""]
+    text = "\n".join(lines)
+    # the source drives the inputs through the same 25 ohm as the other benches
+    return text.replace("rsp inp 0 25", "rsp inp_drive inp 25").replace("rsn inn 0 25", "rsn inn_drive inn 25")
+
+
+def idle_deck(header, netlist, vdd, dvdd, rails):
+    return f"""subgem oscillator idle current
+.include {header}
+.include {netlist}
+
+vsup vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vreg vreg 0 {rails['rail']}
+vq vq 0 {rails['vq']}
+vhigh osc_hi 0 {rails['osc_hi']}
+vlow osc_lo 0 {rails['osc_lo']}
+ven en 0 0
+xosc vdd 0 vreg vq dvdd en osc_hi osc_lo osc_clk tosc
+cclk osc_clk 0 10f
+
+.control
+set num_threads=1
+* idle current from a transient, because a failed operating point would pass for one
+tran 1n 400n
+meas tran idle_vdd avg i(vsup) from=200n to=400n
+meas tran idle_dvdd avg i(vdvdd) from=200n to=400n
+meas tran idle_vreg avg i(vreg) from=200n to=400n
+meas tran idle_vq avg i(vq) from=200n to=400n
+let total = 1e6*(abs(idle_vdd) + abs(idle_dvdd) + abs(idle_vreg) + abs(idle_vq))
+echo "idle_ua = $&total"
+.endc
+.end
+"""
+
+
+def crossings(time, wave, level):
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def logic_at(time, wave, level, when):
+    return int(np.interp(when, time, wave) > level)
+
+
+def search_figures(path, dvdd):
+    names = ["time", "v(cal_done)", "v(xdut.osc_clk)", "v(xdut.osc_en)",
+             "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)"] + [f"v({node})" for node in OSC_NODES]
+    plot = rawfile.find(path, names)
+    time = np.real(plot["time"])
+    level = dvdd / 2
+    done = crossings(time, np.real(plot["v(cal_done)"]), level)
+    done = done[done > CAL_RISE]
+    finished = len(done) > 0
+    t_done = done[0] if finished else time[-1]
+
+    # trial codes, in the order that the search applied them while the oscillator ran
+    bits = np.stack([np.real(plot[f"v(xdut.code{bit})"]) > level for bit in (2, 1, 0)])
+    code = bits[0] * 4 + bits[1] * 2 + bits[2]
+    running = (np.real(plot["v(xdut.osc_en)"]) > level) & (time > CAL_RISE) & (time < t_done)
+    changes = np.nonzero(np.diff(code) != 0)[0] + 1
+    starts = [CAL_RISE] + [time[i] for i in changes if CAL_RISE < time[i] < t_done]
+    ends = starts[1:] + [t_done]
+    trials = []
+    for start, end in zip(starts, ends):
+        inside = running & (time >= start) & (time < end)
+        if np.any(inside):
+            trials.append((start, end, int(code[np.nonzero(inside)[0][0]])))
+
+    final = sum(logic_at(time, np.real(plot[f"v(xdut.code{bit})"]), level, t_done + 20e-9) << bit
+                for bit in (2, 1, 0))
+
+    # oscillator frequency over the last 60% of the third trial, its count window
+    frequency = None
+    if len(trials) >= 3:
+        start, end, third = trials[2]
+        edges_in = crossings(time, np.real(plot["v(xdut.osc_clk)"]), level)
+        window = edges_in[(edges_in > end - 0.6 * (end - start)) & (edges_in < end)]
+        if len(window) > 10:
+            frequency = (len(window) - 1) / (window[-1] - window[0])
+    else:
+        third = None
+
+    # node swing after the search, oscillator off
+    late = time > t_done + 0.5e-6
+    if finished and np.any(late):
+        differential = np.real(plot[f"v({OSC_NODES[0]})"] - plot[f"v({OSC_NODES[1]})"])[late]
+        swing = (np.max(differential) - np.min(differential)) / 4
+    else:
+        swing = None
+    return {"finished": finished, "search_us": (t_done - CAL_RISE) * 1e6, "code": final,
+            "trials": trials, "third": third, "frequency": frequency, "swing": swing}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "trim")))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--dvdd", type=float, default=os.environ.get("SIGNOFF_DVDD"))
+    args = parser.parse_args(argv)
+    missing = [name for name in ("header", "netlist", "vdd", "dvdd") if getattr(args, name) is None]
+    if missing:
+        print("trim: no " + ", ".join(missing) + " (set by signoff, or give them)", file=sys.stderr)
+        return 2
+    folder = os.path.abspath(args.folder)
+    os.makedirs(folder, exist_ok=True)
+    header, netlist = os.path.abspath(args.header), os.path.abspath(args.netlist)
+    try:
+        binary = compile_rtl(folder)
+        with open(os.path.join(folder, "search.sp"), "w") as handle:
+            handle.write(search_deck(header, netlist, args.vdd, args.dvdd, binary))
+        ngspice(folder, "search.sp")
+        search = search_figures(os.path.join(folder, "search.raw"), args.dvdd)
+        found = search["code"]
+        trials = ", ".join(f"{code:03b} from {start * 1e6:.2f} us" for start, _, code in search["trials"])
+        print(f"trim: trial codes {trials}; found {found:03b}"
+              f"{'' if search['finished'] else ', search not finished'}")
+
+        codes = [code for code in (found - 1, found, found + 1) if 0 <= code <= 7]
+        if search["third"] is not None and search["third"] not in codes:
+            codes.append(search["third"])
+        with open(os.path.join(folder, "ac.sp"), "w") as handle:
+            handle.write(ac_deck(header, netlist, args.vdd, args.dvdd, codes))
+        log = ngspice(folder, "ac.sp")
+        bands = {code: edges.edges(os.path.join(folder, f"ac_{code}.raw")) for code in codes}
+        rails = {name: echoed(log, f"{name}_{found}") for name in ("rail", "vq", "osc_hi", "osc_lo")}
+
+        with open(os.path.join(folder, "idle.sp"), "w") as handle:
+            handle.write(idle_deck(header, netlist, args.vdd, args.dvdd, rails))
+        idle = echoed(ngspice(folder, "idle.sp"), "idle_ua")
+    except (BenchError, edges.EdgeError, rawfile.RawFileError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    nearest = min(codes, key=lambda code: abs(bands[code]["upper_edge_mhz"] - TT_UPPER_MHZ))
+    for code in codes:
+        print(f"trim: code {code:03b} edges {bands[code]['lower_edge_mhz']:.4g} and "
+              f"{bands[code]['upper_edge_mhz']:.4g} MHz")
+    figures = {
+        "code": found,
+        "lower_edge_mhz": bands[found]["lower_edge_mhz"],
+        "upper_edge_mhz": bands[found]["upper_edge_mhz"],
+        "code_error_steps": abs(found - nearest),
+        "search_us": search["search_us"],
+        "rail_v": rails["rail"],
+        "osc_idle_ua": idle,
+    }
+    if search["frequency"] is not None:
+        ratio = search["frequency"] / 1e6 / bands[search["third"]]["upper_edge_mhz"]
+        print(f"trim: oscillator {search['frequency'] / 1e6:.5g} MHz at code {search['third']:03b}, "
+              f"ratio to the upper edge {ratio:.5f}")
+        figures["osc_ratio_error_pct"] = 100 * (ratio / TT_RATIO - 1)
+    if search["swing"] is not None:
+        figures["osc_idle_swing_mv"] = 1e3 * search["swing"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
