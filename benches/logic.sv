@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module logic_testbench;
-  parameter real F_TT = 41e6;
+  parameter real F_TT = 38.873e6;
   parameter real REF_PERIOD = 40.0;
   parameter real CODE_DELAY = 200.0;
   parameter real SEARCH_LIMIT = 40e3;
@@ -30,7 +30,8 @@ module logic_testbench;
     .osc_en(osc_en), .code(code), .cal_done(cal_done)
   );
 
-  // trim steps at tt
+  // oscillator at each code over code 100, tt: codes 100 and 101 are the tosc bench's 38.873 and
+  // 40.948 MHz, the other steps are estimates
   function automatic real ratio(input logic [2:0] value);
     case (value)
       3'd0: return 0.834;
@@ -38,7 +39,7 @@ module logic_testbench;
       3'd2: return 0.914;
       3'd3: return 0.957;
       3'd4: return 1.000;
-      3'd5: return 1.047;
+      3'd5: return 1.053;
       3'd6: return 1.104;
       default: return 1.164;
     endcase
@@ -96,7 +97,7 @@ module logic_testbench;
     return best;
   endfunction
 
-  // nearest code, or a neighbour when 41 MHz lies within one count of their midpoint
+  // nearest code, or a neighbour when the tt frequency lies within one count of their midpoint
   function automatic bit acceptable(input logic [2:0] found);
     int best = nearest();
     real middle;
@@ -195,8 +196,8 @@ module logic_testbench;
     search_at(15.0);
     search_at(20.0);
 
-    // 41 MHz midway between two codes
-    search_at(-2.3);
+    // the tt frequency midway between two codes
+    search_at(-2.6);
     search_at(2.2);
 
     // slowest and fastest oscillator at every code

@@ -23,13 +23,13 @@ import rawfile  # noqa: E402
 REFCLK_PERIOD = 40e-9
 CAL_RISE = 1e-6
 SEARCH_LIMIT = 40e-6
-TAIL = 1.5e-6
-MAX_STEP = "0.5n"
+TAIL = 1e-6
+MAX_STEP = "1n"
 
 # ac bench at tt, code 100: signoff sim signoff/subgem.toml ac --corner tt --samples 0
 TT_UPPER_MHZ = 38.533
-# oscillator over upper edge at the third trial code, this bench at tt
-TT_RATIO = 1.0
+# oscillator over upper edge at code 100, tt: 38.873 MHz in the tosc bench against 38.533 MHz
+TT_RATIO = 38.873 / 38.533
 
 # the oscillator's integrator nodes
 OSC_NODES = ("xdut.xosc.n1p", "xdut.xosc.n1n")
@@ -107,13 +107,26 @@ def search_deck(header, netlist, vdd, dvdd, binary):
 {common(header, netlist, vdd, dvdd)}
 {cosim_cell(binary)}
 {pins(4, vdd)}
-vrefclk refclk 0 pulse(0 {dvdd} {REFCLK_PERIOD / 4} 100p 100p {REFCLK_PERIOD / 2 - 100e-12} {REFCLK_PERIOD})
+vrefclk refclk 0 pulse(0 {dvdd} {REFCLK_PERIOD / 4} 0.5n 0.5n {REFCLK_PERIOD / 2 - 0.5e-9} {REFCLK_PERIOD})
 vcal cal 0 pwl(0 0 {CAL_RISE} 0 {CAL_RISE + 1e-9} {dvdd})
+
+* spice's own truncation tolerance, which xspice devices would cut to 1 at twice the run time;
+* against a 0.25 ns step the oscillator read 0.1% slow at a 0.5 ns step and 1.1% slow at 2 ns
+.option xtrtol=7
 
 .save {saved}
 .control
 set num_threads=1
+* the run ends {TAIL * 1e6:g} us after cal_done
+stop when v(cal_done) > {dvdd / 2}
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
+let done_at = time[length(time) - 1]
+if done_at < {stop - 1e-9}
+  delete all
+  let end_at = done_at + {TAIL}
+  stop when time > $&end_at
+  resume
+end
 write search.raw {saved}
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt replica vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 mid string_a15 string_b15 tap_a0 tap_b0 prebias string_a11 string_b11
+.subckt replica vdd vss vreg gate vbn vbp vbr trim0 trim1 trim2 mid string_a15 string_b15 tap_a0 tap_b0 prebias string_a14 string_b14
 
 * replica array a
 * unit inverter of the filter, input at vc plus half the tap voltage

@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
 module trimcal #(
-  // the tt count is 256 x 25 MHz / 41 MHz = 156.1, and the midpoint of codes 100 and 101
-  // (41 MHz x 1.0235) gives 152.5. A count of 153 or more keeps the trial bit, so the search
-  // ends on the highest code at or below that midpoint, the one nearest 41 MHz.
-  parameter int unsigned TARGET = 153,
+  // the tt count is 256 x 25 MHz / 38.87 MHz = 164.6 at code 100, and the midpoint of codes
+  // 100 and 101 (39.91 MHz) gives 160.4. A count of 160 or more keeps the trial bit, so the
+  // search ends on the highest code at or below that midpoint, the one nearest 38.87 MHz.
+  parameter int unsigned TARGET = 160,
   parameter int unsigned SETTLE = 64
 ) (
   input  logic refclk,

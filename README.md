@@ -27,8 +27,12 @@ The response is split into a high-pass and a low-pass section, close to the Cheb
 | trim2, trim1, trim0 | input | static trim of the replica reference at vss or vdd levels; weak pulls hold open pins at code 100 |
 | vreg | output | inverter rail, for probing only |
 | vq | output | rail of the tuning cross pairs, for probing only |
+| dvdd | supply | digital supply, 1.8 V (1.60 V at slow_cold, 1.95 V at fast_hot) |
+| refclk | input | reference clock, 25 MHz, dvdd levels |
+| cal | input | dvdd level. Low: the trim pins set the code and the search logic is held in reset. A rising edge starts a search. High: the found code is applied and held |
+| cal_done | output | dvdd level, high once the found code is applied |
 
-The IP has no clocked logic. The trim pins are static, so no digital flow applies.
+The trim pins are the default path and stay in the vdd domain. The found code is taken only while the level-shifted cal is high and a detector on vdd sees dvdd present, so with dvdd absent, late or collapsing the IP runs on its pins.
 
 ## Blocks
 
@@ -43,6 +47,9 @@ One block is one subcircuit in one file under cells/. The top-level netlist cell
 | pass | 600/0.5 µm g5v0d10v5 PMOS pass device, 10 pF gate capacitor to vdd, 20 pF rail decoupling |
 | qtune | Q replica of eight biquad_lf node-2 pairs, level shifts, two-pair error amplifier, state clamp, vq device, 2 pF gate and 5 pF vq capacitors, start-up hold of vq on vreg |
 | buffer | g5v0d10v5 PMOS source follower with its bulk at the source and a 0.56 mA current source |
+| tosc | master oscillator of the trim search: a copy of biquad_hf's loop with its gm_in replaced by a pair that cancels gmq, an amplitude control referred to the replica string taps osc_hi and osc_lo, an enable that switches its rail off and holds its nodes at vreg, and a squaring comparator into dvdd |
+| trimsel | g5v0d10v5 level shifters from dvdd to vdd for cal, the found code and the oscillator enable, clamped low by a dvdd detector; the selection between the trim pins (with their weak pulls) and the found code; rail_good shifted down into dvdd |
+| trimcal | rtl/trimcal.sv, synthesisable SystemVerilog: the search logic on dvdd |
 
 The unit is one inverter of nfet_01v8_lvt (2/0.35 µm) and pfet_01v8_lvt (4/0.35 µm). The loop holds a unit at 385 µS. qtune brings its amplifier output (qamp) and its vq device gate (qgate) out as separate pins, joined at the top level, so that the loop bench can break the Q loop there.
 
