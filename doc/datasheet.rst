@@ -70,8 +70,20 @@ Pins
    * - vq
      - output
      - rail of the tuning cross pairs, for probing only
+   * - dvdd
+     - supply
+     - digital supply, 1.8 V (1.60 V at slow_cold, 1.95 V at fast_hot)
+   * - refclk
+     - input
+     - reference clock, 25 MHz, dvdd levels
+   * - cal
+     - input
+     - dvdd level; low: the trim pins set the code and the search logic is in reset; a rising edge starts a search; high: the found code is applied and held
+   * - cal_done
+     - output
+     - dvdd level, high once the found code is applied
 
-The IP has no clocked logic. The trim pins are static levels, so no digital flow applies.
+With cal low the IP runs on its trim pins exactly as without the search. The found code is taken only while cal, shifted into the vdd domain, is high and a detector on vdd sees dvdd above about 1 V, so dvdd absent or late leaves the pins in charge. During a search the filter output is not valid.
 
 Operating conditions
 --------------------
