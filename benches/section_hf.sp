@@ -7,6 +7,8 @@ subgem low-pass section response inside the filter
 .include ../cells/qtune.spice
 .include ../cells/biquad_lf.spice
 .include ../cells/buffer.spice
+.include ../cells/trimsel.spice
+.include ../cells/tosc.spice
 .include $ROOT/build/rtl/trimcal.spice
 
 vsup vdd 0 {vdd}
