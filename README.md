@@ -14,6 +14,12 @@ The response is split into a high-pass and a low-pass section, close to the Cheb
                                Schmitt release)    ▼                                 ▼ 1.58 V  │
  inp/inn ──C1──► biquad_lf (high-pass) ──► biquad_hf (low-pass, drawn) ────────────────────────┴──► outp/outn
                                                                                 2 pF and 10 kOhm each
+
+ trim search (dvdd 1.8 V)
+ refclk, cal ──► trimcal (rtl/trimcal.sv) ──code, osc_en──► trimsel ──code──► replica
+ cal_done ◄──────┘  ▲ osc_clk                 (shifters to vdd,  ▲ trim2..0 pins (default)
+                    │                          dvdd detector)    │
+                  tosc (copy of biquad_hf's loop on vreg and vq, ◄─ osc_run, swing from the string taps)
 ```
 
 ## Ports
@@ -75,11 +81,11 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Q loop dc gain, dB | none | 42.0 | 41.0 | 34.6 |
 | High-pass section Q | 0.980 to 1.040 (own row) | 0.994 | 1.023 | 1.006 |
 | Low-pass section Q, extracted | 0.996 to 1.058 (own row) | 1.011 | 1.044 | 1.016 |
-| Rail within 1% after a 1 µs ramp, µs | ≤ 5 | 2.69 | 4.27 | 2.27 |
+| Rail within 1% after a 1 µs ramp, µs | ≤ 5 | 2.05 | 3.04 | 1.95 |
 | Rail peak, V | ≤ 1.95 | 1.286 | 1.454 | 1.184 |
 | Settled rail, V | ≤ 1.8 | 1.284 | 1.434 | 1.184 |
-| Reference current within 5%, µs | ≤ 5 | 1.54 | 4.51 | 1.27 |
-| vq within 1% after the ramp, µs | ≤ 5 (own row) | 3.08 | 4.47 | 2.38 |
+| Reference current within 5%, µs | ≤ 5 | 1.47 | 3.19 | 1.16 |
+| vq within 1% after the ramp, µs | ≤ 5 (own row) | 2.43 | 3.24 | 2.06 |
 | Highest vq, equal to its settled value, V | ≤ 1.8 (own row) | 1.286 | 1.451 | 1.563 |
 | Rail back from the detector's middle state, µs | ≤ 5 (own row) | 0.72 | 1.26 | 0.88 |
 | Filter nodes off their live point after the ramp, mV | ≤ 20 (own row) | < 0.001 | < 0.001 | < 0.001 |
@@ -114,6 +120,23 @@ The edge σ budget of 2% is not met. The design review records the contributors 
 
 Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biquad_hf (extracted wiring 433 fF). The other blocks are not drawn, and their area is not estimated beyond their MIM. Summed over the cells' capacitors at the kit's 2 fF/µm², the MIM of the other blocks is 202.6 pF, of which biquad_lf holds 161.5 pF, so the MIM total is 205.2 pF (0.103 mm²) with biquad_hf's 2.7 pF. The layout of biquad_hf is shown in doc/biquad_hf_layout.png.
 
+## Calibrated mode
+
+A rising edge of cal starts the search. trimcal waits 64 reference cycles and for the rail-good flag, enables tosc, and counts reference cycles across 256 oscillator periods (about 165 counts at tt, 0.6% a count). Three successive-approximation decisions from code 100 follow, each after a fresh settle, and the search ends on the code whose oscillator lies nearest its tt frequency. The oscillator is then switched off, the code is held and cal_done rises. A count that overflows, a window that the oscillator does not close, or a reference clock that stops inside a window repeats the decision, and a falling rail-good restarts the search from 100.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Oscillator at code 100, MHz (tosc bench) | none | 38.87 | 31.78 | 48.27 |
+| Oscillator over the upper edge at code 100 (tosc bench against the ac bench) | within 1.5% of tt (own row of the trim bench) | 1.0088 | 1.0018 | 1.0207 |
+| Oscillator start from its enable, µs | ≤ 1.5 (own row) | 0.68 | 0.32 | 1.18 |
+| Oscillator node swing a side, mV | 20 to 45 (own row) | 33.3 | 36.3 | 30.5 |
+| Oscillator current once off, µA | ≤ 1 (own row) | 0.14 | 0.19 | 0.17 |
+| dvdd at which the found code is taken, V | 0.7 to 1.3 (own row) | 0.94 | 1.02 | 0.86 |
+| Search logic, testbench failures and unknown outputs after reset | 0 | 0 and 0 | no corner | no corner |
+| Found code in the trim bench | none | search not finished | search not finished | search not finished |
+
+The search does not yet finish in the trim bench, which co-simulates trimcal's RTL in Icarus inside the whole filter: at every corner the logic stays on its first trial code (failure note "Trim search stalls in the co-simulation"). The calibrated edges, the search time and the oscillator's ratio at the third trial therefore stand on signoff/pending, and the IP is to be used with its trim pins, as before. With cal low, every figure of the sign-off run is the pins' figure, and an ac run at tt with dvdd at 0 V gives the same edges as with 1.8 V (1.9512 and 38.533 MHz).
+
 ## Model
 
 model/subgem.sv is a real-number SystemVerilog model of the filter, run in Icarus. It keeps both sides of every filter node as half their difference and their common mode, about the operating point, and advances them by one Heun step of 0.1 ns on each clock edge. Each cell is the group of inverters from one node into another, and puts a current g3·v³ + g2·v² − gm·v − gout·vout into its output node, which integrates it into the node's capacitance. The floating capacitors load only the difference. Node 1 of biquad_lf is kept as the charge between the input capacitors C1 and its cells, driven at the input pins. The buffers are a Thevenin source, their gain and output resistance, into the 2 pF and 10 kΩ load. Real-valued nets have no gate-level mapping, so only the model's structure (one clocked update a step) is synthesisable.
@@ -133,7 +156,11 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole filter at tt: the ac bench (edges, ripple, peak gain) and the thd bench (THD and gain at 10 MHz) |
+| `make sim` | builds the venv, the layout of biquad_hf and the logic view, then runs the whole filter at tt with no mismatch samples: the ac bench (edges, ripple, peak gain) and the thd bench (THD and gain at 10 MHz) |
+| `make rtl` | compiles rtl/trimcal.sv for Icarus and writes its synthesised view for the analog benches (build/rtl/) |
+| `make logic` | the logic bench alone: the Icarus testbench of trimcal and its reset co-simulated through trimsel |
+| `make trim-crossings` | the trim bench at the passive crossings (125 °C with res and cap high, −40 °C with both low) |
+| `make trim-mismatch30` | the trim bench with 30 mismatch samples at slow_cold, with the count of samples inside each window |
 | `make check` | runs the tests of the measurement scripts and of the model, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make review` | the runs kept outside sign-off for the design review, recorded in doc/design_review.rst |
 | `make mismatch30` | 30-sample ac runs at tt, slow_cold and fast_hot, printing each edge's σ and the count of samples inside its window |
@@ -142,7 +169,7 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. Both configurations now end SIGNOFF PASS: every row of the specification and every own row is met. The items still on signoff/pending are not rows that signoff judges but budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings that need a trim code, and vq settling in one slow_cold start-up sample), each with its figure, and they stay open. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 5 min 26 s, of which the spec check of the sign-off run took 244 s.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model and the search logic, Yosys with read_slang for the logic view, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. signoff/biquad_hf.toml ends SIGNOFF PASS. signoff/subgem.toml ends SIGNOFF OPEN: every locked row is met except the three rows of the search logic's flow, which is not built yet, and the trim bench's own rows on the calibrated edges, the search time and the oscillator after the search fail because the search does not finish. These stand on signoff/pending with their figures, beside the budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings that need a trim code, the reference's settling against the 3 µs of the start-up repair) and the parts not built yet. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 46 min 6 s, of which the spec check of the sign-off run took 2548 s; the trim bench's search transient, 25 to 35 minutes a corner on one core, sets that time, against the 30 minutes that CI is meant to take.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
@@ -152,8 +179,9 @@ Every row not met and every part not built yet stands in signoff/pending with it
 |---|---|
 | cells/ | one subcircuit a file and the top-level netlist |
 | benches/ | one ngspice deck a bench, named as the sign-off rows name them |
+| rtl/ | trimcal, the search logic, in synthesisable SystemVerilog |
 | model/ | the real-number SystemVerilog model, its testbench, and the characterisation and bench scripts of the model bench |
-| scripts/ | edge finder, FFT script for THD and IM3, summaries of the mismatch and trim runs, the ngspice raw-file reader and the datasheet plots |
+| scripts/ | edge finder, FFT script for THD and IM3, the writer of the logic view, summaries of the mismatch and trim runs, the ngspice raw-file reader and the datasheet plots |
 | tests/ | tests of the scripts and the model, and the planted faults in faults/; cases/ holds their inputs and the script that wrote them |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list, and in review/ the crossing and linearity configurations that CI does not run |
 | layout/ | the klayout.db script that draws biquad_hf and the script that plots it |
