@@ -30,6 +30,39 @@ module logic_testbench;
     .osc_en(osc_en), .code(code), .cal_done(cal_done)
   );
 
+  // power-up as in the circuit: cal low from time zero with no edge, the reference clock running,
+  // and an oscillator that runs only while its osc_en is high
+  logic power_cal = 1'b0;
+  logic power_ref = 1'b0;
+  logic power_osc = 1'b0;
+  logic power_en, power_done;
+  logic [2:0] power_code;
+  bit power_checked = 1'b0;
+
+  trimcal power (
+    .refclk(power_ref), .cal(power_cal), .osc_clk(power_osc), .rail_good(1'b1),
+    .osc_en(power_en), .code(power_code), .cal_done(power_done)
+  );
+
+  always #(REF_PERIOD / 2) power_ref = ~power_ref;
+
+  always begin
+    if (power_en !== 1'b1) begin
+      power_osc = 1'b0;
+      @(power_en);
+    end else #(0.5e9 / (F_TT * ratio(power_code))) power_osc = ~power_osc;
+  end
+
+  initial begin
+    #1000 power_cal = 1'b1;
+    while (power_done !== 1'b1 && $realtime < 1000 + SEARCH_LIMIT) #10;
+    $display("power-up with cal low: code %b in %0.2f us", power_code, ($realtime - 1000) / 1e3);
+    check(power_done === 1'b1 && power_en === 1'b0 && power_code === 3'b100,
+          $sformatf("power-up with cal low: cal_done %b, osc_en %b, code %b, expected 100",
+                    power_done, power_en, power_code));
+    power_checked = 1'b1;
+  end
+
   // oscillator at each code over code 100, tt: codes 100 and 101 are the tosc bench's 38.873 and
   // 40.948 MHz, the other steps are estimates
   function automatic real ratio(input logic [2:0] value);
@@ -288,6 +321,7 @@ module logic_testbench;
     check_result("search after cal low", elapsed + 1000, SEARCH_LIMIT, 3'b000, 1'b0);
 
     // final reset
+    wait (power_checked);
     cal = 1'b0;
     #0.5 check_reset("final reset");
     #1000 check_reset("final reset, 1 us on");

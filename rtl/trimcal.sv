@@ -23,13 +23,18 @@ module trimcal #(
 
   typedef enum logic [1:0] {SETTLING, COUNTING, FINISHING, DONE} state_t;
 
-  // oscillator domain
+  // oscillator domain, held in reset while osc_en is low. osc_en is a register of the reference
+  // domain that reset_n clears, and the oscillator starts only after it rises, so the release
+  // meets a stopped clock, and every search starts from a cleared divider. A reset taken from cal
+  // acts the same in silicon, where the reset is a level, but an event-driven simulation in which
+  // cal is low from time zero sees no negedge of cal, and the synchronous clear waits for an
+  // oscillator edge while cal is low, which never comes: the divider then stays unknown.
   logic [1:0] osc_reset_sync;
   logic osc_reset_n;
   logic [3:0] divider;
 
-  always_ff @(posedge osc_clk or negedge cal)
-    if (!cal) osc_reset_sync <= '0;
+  always_ff @(posedge osc_clk or negedge osc_en)
+    if (!osc_en) osc_reset_sync <= '0;
     else osc_reset_sync <= {osc_reset_sync[0], 1'b1};
 
   assign osc_reset_n = osc_reset_sync[1];
