@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: rtl sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic trim-mismatch30 trim-crossings clean
+.PHONY: rtl sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic trim-mismatch30 trim-crossings trim-toggle clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed:
@@ -141,10 +141,16 @@ crossings: venv
 # the trim search: 30 mismatch samples at slow_cold, then the passive crossings
 trim-mismatch30: venv layout rtl
 	@$(RECORD); out=$(REVIEW)/trim30_slow_cold; \
-	record $$out.log $(SIM) trim --corner slow_cold --samples 30 -j 6 --out $$out; \
+	record $$out.log $(SIM) trim --corner slow_cold --samples 30 -j 5 --out $$out; \
 	python3 scripts/review.py spread $$out --bench trim --corner slow_cold --samples 30 \
-	  --config signoff/subgem.toml --row trim_lower_edge --row trim_upper_edge --row trim_code_error \
-	  --show code || status=1; exit $$status
+	  --config signoff/subgem.toml --row trim_lower_edge --row trim_upper_edge --show code || status=1; \
+	python3 scripts/review.py spread $$out --bench trim --corner slow_cold --samples 30 \
+	  --config signoff/subgem.toml --row trim_lower_calibrated --row trim_upper_calibrated \
+	  --row trim_code_error --row trim_search_time || status=1; exit $$status
+
+trim-toggle: venv layout rtl
+	@$(RECORD); out=$(REVIEW)/trim_toggle; \
+	record $$out.log $(CROSS) trim_toggle --corner tt --samples 0 --out $$out; exit $$status
 
 trim-crossings: venv layout rtl
 	@$(RECORD); out=$(REVIEW)/trim_passive; \

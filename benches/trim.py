@@ -24,12 +24,23 @@ REFCLK_PERIOD = 40e-9
 CAL_RISE = 1e-6
 SEARCH_LIMIT = 40e-6
 TAIL = 1e-6
-MAX_STEP = "1n"
+# at tt and code 100 the oscillator reads 38.71, 38.54 and 38.34 MHz in this deck at 1, 1.5 and
+# 2 ns steps (2.5 to 6 us, against 38.87 MHz in the tosc bench); the ratio's tt value below comes
+# from this bench at the same step, so the step's error cancels in the ratio row
+MAX_STEP = "1.5n"
 
 # ac bench at tt, code 100: signoff sim signoff/subgem.toml ac --corner tt --samples 0
 TT_UPPER_MHZ = 38.533
-# oscillator over upper edge at code 100, tt: 38.873 MHz in the tosc bench against 38.533 MHz
-TT_RATIO = 38.873 / 38.533
+# oscillator over upper edge at the third trial, tt: 40.563 MHz at code 101 against 40.58 MHz in
+# signoff sim signoff/subgem.toml trim --corner tt
+TT_RATIO = 0.99965
+
+# cal toggle record: cal rises after the filter has settled on the tone, falls once the first
+# search has had its time, and rises again
+TOGGLE_CAL_RISE = 3e-6
+TOGGLE_LOW_SPAN = 2e-6
+TONE_FREQUENCY = 10e6
+TONE_AMPLITUDE = 0.02
 
 # the oscillator's integrator nodes
 OSC_NODES = ("xdut.xosc.n1p", "xdut.xosc.n1n")
@@ -75,11 +86,21 @@ def cosim_cell(binary):
     return text.replace("$ROOT/build/rtl/trimcal.vvp", binary)
 
 
+def reference(dvdd):
+    return (f"* a sine reference, as a clipped-sine crystal oscillator gives, sets no breakpoints, where a\n"
+            f"* pulse's four corners a period nearly doubled the time points of the transient\n"
+            f"vrefclk refclk 0 sin({dvdd / 2} {dvdd / 2} {1 / REFCLK_PERIOD:g} 0 0 0)")
+
+
 def pins(code, vdd):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in (2, 1, 0))
 
 
-def common(header, netlist, vdd, dvdd):
+def common(header, netlist, vdd, dvdd, drive=None):
+    if drive is None:
+        source = "* input shorted through the 50 ohm source, next stage on the outputs\nrsp inp 0 25\nrsn inn 0 25"
+    else:
+        source = f"* input through the 50 ohm source, next stage on the outputs\n{drive}\nrsp inp_drive inp 25\nrsn inn_drive inn 25"
     return f""".include {header}
 .include {netlist}
 .include {os.path.join(ROOT, 'cells', 'subgem.spice')}
@@ -87,9 +108,7 @@ def common(header, netlist, vdd, dvdd):
 vsup vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* input shorted through the 50 ohm source, next stage on the outputs
-rsp inp 0 25
-rsn inn 0 25
+{source}
 xdut vdd 0 inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done subgem
 clp outp 0 2p
 rlp outp 0 10k
@@ -107,11 +126,10 @@ def search_deck(header, netlist, vdd, dvdd, binary):
 {common(header, netlist, vdd, dvdd)}
 {cosim_cell(binary)}
 {pins(4, vdd)}
-vrefclk refclk 0 pulse(0 {dvdd} {REFCLK_PERIOD / 4} 0.5n 0.5n {REFCLK_PERIOD / 2 - 0.5e-9} {REFCLK_PERIOD})
+{reference(dvdd)}
 vcal cal 0 pwl(0 0 {CAL_RISE} 0 {CAL_RISE + 1e-9} {dvdd})
 
-* spice's own truncation tolerance, which xspice devices would cut to 1 at twice the run time;
-* against a 0.25 ns step the oscillator read 0.1% slow at a 0.5 ns step and 1.1% slow at 2 ns
+* spice's own truncation tolerance, which xspice devices would cut to 1 at twice the run time
 .option xtrtol=7
 
 .save {saved}
@@ -133,15 +151,40 @@ write search.raw {saved}
 """
 
 
+def toggle_deck(header, netlist, vdd, dvdd, binary):
+    low = TOGGLE_CAL_RISE + SEARCH_LIMIT + TAIL
+    high = low + TOGGLE_LOW_SPAN
+    stop = high + SEARCH_LIMIT + TAIL
+    drive = (f"vsigp inp_drive 0 dc 0 sin(0 {TONE_AMPLITUDE} {TONE_FREQUENCY})\n"
+             f"vsign inn_drive 0 dc 0 sin(0 {-TONE_AMPLITUDE} {TONE_FREQUENCY})")
+    saved = " ".join(f"v({node})" for node in
+                     ("cal_done", "xdut.osc_en", "xdut.code2", "xdut.code1", "xdut.code0", "outp", "outn", "vreg"))
+    return f"""subgem trim search, cal taken low and high again with a tone in the passband
+{common(header, netlist, vdd, dvdd, drive)}
+{cosim_cell(binary)}
+{pins(4, vdd)}
+{reference(dvdd)}
+vcal cal 0 pwl(0 0 {TOGGLE_CAL_RISE} 0 {TOGGLE_CAL_RISE + 1e-9} {dvdd} {low} {dvdd} {low + 1e-9} 0 {high} 0 {high + 1e-9} {dvdd})
+
+.option xtrtol=7
+
+.save {saved}
+.control
+set num_threads=1
+tran {MAX_STEP} {stop} 0 {MAX_STEP}
+write toggle.raw {saved}
+.endc
+.end
+"""
+
+
 def ac_deck(header, netlist, vdd, dvdd, codes):
     lines = [f"subgem ac at the found code and its neighbours",
-             common(header, netlist, vdd, dvdd),
+             common(header, netlist, vdd, dvdd, "vsigp inp_drive 0 dc 0 ac 0.5\nvsign inn_drive 0 dc 0 ac -0.5"),
              f".include {os.path.join(ROOT, 'build', 'rtl', 'trimcal.spice')}",
              pins(4, vdd),
              "vrefclk refclk 0 0",
              "vcal cal 0 0",
-             "vsigp inp_drive 0 dc 0 ac 0.5",
-             "vsign inn_drive 0 dc 0 ac -0.5",
              ".save v(inp) v(inn) v(outp) v(outn) v(vreg) v(vq) v(xdut.osc_hi) v(xdut.osc_lo)",
              ".control", "set num_threads=1"]
     for code in codes:
@@ -155,9 +198,7 @@ def ac_deck(header, netlist, vdd, dvdd, codes):
                   "ac dec 100 100k 1g",
                   f"write ac_{code}.raw v(inp) v(inn) v(outp) v(outn)"]
     lines += [".endc", ".end", ""]
-    text = "\n".join(lines)
-    # the source drives the inputs through the same 25 ohm as the other benches
-    return text.replace("rsp inp 0 25", "rsp inp_drive inp 25").replace("rsn inn 0 25", "rsn inn_drive inn 25")
+    return "\n".join(lines)
 
 
 def idle_deck(header, netlist, vdd, dvdd, rails):
@@ -249,6 +290,41 @@ def search_figures(path, dvdd):
             "trials": trials, "third": third, "frequency": frequency, "swing": swing}
 
 
+def toggle_figures(path, dvdd):
+    names = ["time", "v(cal_done)", "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)", "v(outp)", "v(outn)"]
+    plot = rawfile.find(path, names)
+    time = np.real(plot["time"])
+    level = dvdd / 2
+    low = TOGGLE_CAL_RISE + SEARCH_LIMIT + TAIL
+    high = low + TOGGLE_LOW_SPAN
+    done = crossings(time, np.real(plot["v(cal_done)"]), level)
+    figures = {}
+    for name, start, end in (("first", TOGGLE_CAL_RISE, low), ("second", high, time[-1])):
+        inside = done[(done > start) & (done < end)]
+        if len(inside) == 0:
+            raise BenchError(f"no cal_done in the {name} search")
+        figures[f"code_{name}"] = sum(
+            logic_at(time, np.real(plot[f"v(xdut.code{bit})"]), level, inside[0] + 20e-9) << bit for bit in (2, 1, 0))
+        figures[f"search_us_{name}"] = (inside[0] - start) * 1e6
+
+    figures["code_change_steps"] = abs(figures["code_second"] - figures["code_first"])
+
+    # tone amplitude in windows of ten periods, from one window before cal rises
+    output = np.real(plot["v(outp)"] - plot["v(outn)"])
+    span = 10 / TONE_FREQUENCY
+    starts = np.arange(TOGGLE_CAL_RISE - span, time[-1] - span, span)
+    amplitude = []
+    for start in starts:
+        inside = (time >= start) & (time < start + span)
+        amplitude.append((np.max(output[inside]) - np.min(output[inside])) / 2)
+    amplitude = np.array(amplitude) * 1e3
+    print("trim: output amplitude in mV from " + f"{starts[0] * 1e6:g} us, every {span * 1e6:g} us: "
+          + " ".join(f"{value:.1f}" for value in amplitude))
+    figures["out_before_mv"] = amplitude[0]
+    figures["out_spread_db"] = 20 * np.log10(np.max(amplitude) / np.min(amplitude))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "trim")))
@@ -256,6 +332,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--dvdd", type=float, default=os.environ.get("SIGNOFF_DVDD"))
+    parser.add_argument("--toggle", action="store_true",
+                        help="one run with cal taken low and high again and a tone in the passband")
     args = parser.parse_args(argv)
     missing = [name for name in ("header", "netlist", "vdd", "dvdd") if getattr(args, name) is None]
     if missing:
@@ -264,6 +342,20 @@ def main(argv=None):
     folder = os.path.abspath(args.folder)
     os.makedirs(folder, exist_ok=True)
     header, netlist = os.path.abspath(args.header), os.path.abspath(args.netlist)
+    if args.toggle:
+        try:
+            binary = compile_rtl(folder)
+            with open(os.path.join(folder, "toggle.sp"), "w") as handle:
+                handle.write(toggle_deck(header, netlist, args.vdd, args.dvdd, binary))
+            ngspice(folder, "toggle.sp")
+            figures = toggle_figures(os.path.join(folder, "toggle.raw"), args.dvdd)
+        except (BenchError, rawfile.RawFileError, OSError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        return 0
+
     try:
         binary = compile_rtl(folder)
         with open(os.path.join(folder, "search.sp"), "w") as handle:

@@ -122,6 +122,10 @@ def spread(run, bench, corner, samples, limits, shown):
         if outside:
             lines.append(f"    outside: sample {', '.join(outside)}")
 
+    if not failures and len(limits) > 1:
+        count = sum(all(inside(values[figure], low, high) for _, figure, low, high in limits) for values in runs)
+        lines.append(f"  inside every window above: {count} of {samples}")
+
     for figure in shown:
         printed = [index for index, values in enumerate(runs) if figure in values]
         if not printed:

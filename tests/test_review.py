@@ -70,7 +70,8 @@ def test_spread_known_answer(project):
     assert lines[2] == "    outside: sample 1 (1.4), 4 (2.6)"
     assert lines[3].endswith("3 of 4 inside 30 to 50")
     assert lines[4] == "    outside: sample 2 (29)"
-    assert lines[5] == "  rail_v: not printed by the ac bench"
+    assert lines[5] == "  inside every window above: 1 of 4"
+    assert lines[6] == "  rail_v: not printed by the ac bench"
 
 
 def test_spread_lists_every_rail(project):
