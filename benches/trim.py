@@ -62,6 +62,12 @@ def ngspice(folder, deck):
     return log
 
 
+def run_deck(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+    return ngspice(folder, name)
+
+
 def echoed(log, name):
     match = re.search(rf"^{name} = (\S+)", log, re.M)
     if not match:
@@ -325,63 +331,21 @@ def toggle_figures(path, dvdd):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "trim")))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--dvdd", type=float, default=os.environ.get("SIGNOFF_DVDD"))
-    parser.add_argument("--toggle", action="store_true",
-                        help="one run with cal taken low and high again and a tone in the passband")
-    args = parser.parse_args(argv)
-    missing = [name for name in ("header", "netlist", "vdd", "dvdd") if getattr(args, name) is None]
-    if missing:
-        print("trim: no " + ", ".join(missing) + " (set by signoff, or give them)", file=sys.stderr)
-        return 2
-    folder = os.path.abspath(args.folder)
-    os.makedirs(folder, exist_ok=True)
-    header, netlist = os.path.abspath(args.header), os.path.abspath(args.netlist)
-    if args.toggle:
-        try:
-            binary = compile_rtl(folder)
-            with open(os.path.join(folder, "toggle.sp"), "w") as handle:
-                handle.write(toggle_deck(header, netlist, args.vdd, args.dvdd, binary))
-            ngspice(folder, "toggle.sp")
-            figures = toggle_figures(os.path.join(folder, "toggle.raw"), args.dvdd)
-        except (BenchError, rawfile.RawFileError, OSError) as error:
-            print(f"trim: {error}", file=sys.stderr)
-            return 1
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        return 0
+def calibrated(folder, header, netlist, vdd, dvdd, binary):
+    run_deck(folder, "search.sp", search_deck(header, netlist, vdd, dvdd, binary))
+    search = search_figures(os.path.join(folder, "search.raw"), dvdd)
+    found = search["code"]
+    trials = ", ".join(f"{code:03b} from {start * 1e6:.2f} us" for start, _, code in search["trials"])
+    print(f"trim: trial codes {trials}; found {found:03b}"
+          f"{'' if search['finished'] else ', search not finished'}")
 
-    try:
-        binary = compile_rtl(folder)
-        with open(os.path.join(folder, "search.sp"), "w") as handle:
-            handle.write(search_deck(header, netlist, args.vdd, args.dvdd, binary))
-        ngspice(folder, "search.sp")
-        search = search_figures(os.path.join(folder, "search.raw"), args.dvdd)
-        found = search["code"]
-        trials = ", ".join(f"{code:03b} from {start * 1e6:.2f} us" for start, _, code in search["trials"])
-        print(f"trim: trial codes {trials}; found {found:03b}"
-              f"{'' if search['finished'] else ', search not finished'}")
-
-        codes = [code for code in (found - 1, found, found + 1) if 0 <= code <= 7]
-        if search["third"] is not None and search["third"] not in codes:
-            codes.append(search["third"])
-        with open(os.path.join(folder, "ac.sp"), "w") as handle:
-            handle.write(ac_deck(header, netlist, args.vdd, args.dvdd, codes))
-        log = ngspice(folder, "ac.sp")
-        bands = {code: edges.edges(os.path.join(folder, f"ac_{code}.raw")) for code in codes}
-        rails = {name: echoed(log, f"{name}_{found}") for name in ("rail", "vq", "osc_hi", "osc_lo")}
-
-        with open(os.path.join(folder, "idle.sp"), "w") as handle:
-            handle.write(idle_deck(header, netlist, args.vdd, args.dvdd, rails))
-        idle = echoed(ngspice(folder, "idle.sp"), "idle_ua")
-    except (BenchError, edges.EdgeError, rawfile.RawFileError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+    codes = [code for code in (found - 1, found, found + 1) if 0 <= code <= 7]
+    if search["third"] is not None and search["third"] not in codes:
+        codes.append(search["third"])
+    log = run_deck(folder, "ac.sp", ac_deck(header, netlist, vdd, dvdd, codes))
+    bands = {code: edges.edges(os.path.join(folder, f"ac_{code}.raw")) for code in codes}
+    rails = {name: echoed(log, f"{name}_{found}") for name in ("rail", "vq", "osc_hi", "osc_lo")}
+    idle = echoed(run_deck(folder, "idle.sp", idle_deck(header, netlist, vdd, dvdd, rails)), "idle_ua")
 
     nearest = min(codes, key=lambda code: abs(bands[code]["upper_edge_mhz"] - TT_UPPER_MHZ))
     for code in codes:
@@ -403,6 +367,36 @@ def main(argv=None):
         figures["osc_ratio_error_pct"] = 100 * (ratio / TT_RATIO - 1)
     if search["swing"] is not None:
         figures["osc_idle_swing_mv"] = 1e3 * search["swing"]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "trim")))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--dvdd", type=float, default=os.environ.get("SIGNOFF_DVDD"))
+    parser.add_argument("--toggle", action="store_true",
+                        help="one run with cal taken low and high again and a tone in the passband")
+    args = parser.parse_args(argv)
+    missing = [name for name in ("header", "netlist", "vdd", "dvdd") if getattr(args, name) is None]
+    if missing:
+        print("trim: no " + ", ".join(missing) + " (set by signoff, or give them)", file=sys.stderr)
+        return 2
+    folder = os.path.abspath(args.folder)
+    os.makedirs(folder, exist_ok=True)
+    header, netlist = os.path.abspath(args.header), os.path.abspath(args.netlist)
+    try:
+        binary = compile_rtl(folder)
+        if args.toggle:
+            run_deck(folder, "toggle.sp", toggle_deck(header, netlist, args.vdd, args.dvdd, binary))
+            figures = toggle_figures(os.path.join(folder, "toggle.raw"), args.dvdd)
+        else:
+            figures = calibrated(folder, header, netlist, args.vdd, args.dvdd, binary)
+    except (BenchError, edges.EdgeError, rawfile.RawFileError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -124,18 +124,34 @@ Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biqu
 
 A rising edge of cal starts the search. trimcal waits 64 reference cycles and for the rail-good flag, enables tosc, and counts reference cycles across 256 oscillator periods (about 165 counts at tt, 0.6% a count). Three successive-approximation decisions from code 100 follow, each after a fresh settle, and the search ends on the code whose oscillator lies nearest its tt frequency. The oscillator is then switched off, the code is held and cal_done rises. A count that overflows, a window that the oscillator does not close, or a reference clock that stops inside a window repeats the decision, and a falling rail-good restarts the search from 100.
 
+The trim bench runs the search in a transient of the whole filter, with trimcal's RTL co-simulated in Icarus and a 25 MHz reference, then drives the trim pins to the found code and runs the ac analysis there and at both neighbours. Its figures at the three corners (`signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot`):
+
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Oscillator at code 100, MHz (tosc bench) | none | 38.87 | 31.78 | 48.27 |
-| Oscillator over the upper edge at code 100 (tosc bench against the ac bench) | within 1.5% of tt (own row of the trim bench) | 1.0088 | 1.0018 | 1.0207 |
+| Trial codes | none | 100, 110, 101, 100 | 100, 110, 111 | 100, 010, 001, 000 |
+| Found code | none | 100 | 111 | 000 |
+| Search time from cal rising, µs | ≤ 40 (own row) | 29.92 | 33.60 | 28.20 |
+| Lower edge at the found code, MHz | 1.5 to 2.5, and 1.756 to 2.146 (own row) | 1.951 | 1.878 | 2.039 |
+| Upper edge at the found code, MHz | 30 to 50, and 34.68 to 42.39 (own row) | 38.53 | 37.64 | 40.15 |
+| Steps from the code nearest 38.53 MHz | ≤ 1 (own row) | 0 | 0 | 0 |
+| Oscillator over the upper edge at the third trial | within 1.5% of tt (own row) | 0.99965 | 0.99805 (−0.16%) | 1.00914 (+0.95%) |
+| Oscillator current once off, µA | ≤ 1 (own row) | 0.0003 | 0.0001 | 0.060 |
+| Oscillator node swing a side once off, mV | ≤ 5 (own row) | 0.093 | 0.061 | 0.0007 |
+
+Untrimmed, the same corners give upper edges of 38.53, 31.72 and 47.29 MHz. The transient uses a sine reference and a 1.5 ns step, at which the oscillator reads 0.9% slow against the tosc bench at tt, so the ratio row takes its tt value from the trim bench itself.
+
+The oscillator alone, in the tosc bench of the sign-off run:
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Oscillator at code 100, MHz | none | 38.87 | 31.78 | 48.27 |
 | Oscillator start from its enable, µs | ≤ 1.5 (own row) | 0.68 | 0.32 | 1.18 |
 | Oscillator node swing a side, mV | 20 to 45 (own row) | 33.3 | 36.3 | 30.5 |
 | Oscillator current once off, µA | ≤ 1 (own row) | 0.14 | 0.19 | 0.17 |
-| dvdd at which the found code is taken, V | 0.7 to 1.3 (own row) | 0.94 | 1.02 | 0.86 |
-| Search logic, testbench failures and unknown outputs after reset | 0 | 0 and 0 | no corner | no corner |
-| Found code in the trim bench | none | search not finished | search not finished | search not finished |
+| dvdd at which the found code is taken, V (trimsel bench) | 0.7 to 1.3 (own row) | 0.94 | 1.02 | 0.86 |
+| Search logic, testbench failures and unknown outputs after reset (logic bench) | 0 | 0 and 0 | no corner | no corner |
 
-The search does not yet finish in the trim bench, which co-simulates trimcal's RTL in Icarus inside the whole filter: at every corner the logic stays on its first trial code (failure note "Trim search stalls in the co-simulation"). The calibrated edges, the search time and the oscillator's ratio at the third trial therefore stand on signoff/pending, and the IP is to be used with its trim pins, as before. With cal low, every figure of the sign-off run is the pins' figure, and an ac run at tt with dvdd at 0 V gives the same edges as with 1.8 V (1.9512 and 38.533 MHz).
+The search logic takes its resets as levels in silicon. In simulation cal must be low for three reference cycles with the reference running before it rises, which is how the trim bench and the filter's power-up drive it. With cal low, every figure of the sign-off run is the pins' figure, and an ac run at tt with dvdd at 0 V gives the same edges as with 1.8 V (1.9512 and 38.533 MHz).
 
 ## Model
 
