@@ -168,8 +168,10 @@ plots: venv layout rtl
 	record $(PLOTS)/tt.log $(SIM) gm thd noise --corner tt --samples 0 -j 2 --out $(PLOTS)/tt; \
 	record $(PLOTS)/model.log $(SIM) model --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
 	  --out $(PLOTS)/model; \
+	record $(PLOTS)/trim.log $(SIM) trim --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
+	  --out $(PLOTS)/trim; \
 	[ $$status -eq 0 ] || exit 1; \
-	$(VENV)/bin/python scripts/plots.py --runs $(PLOTS)/corners $(PLOTS)/tt $(PLOTS)/model --out doc
+	$(VENV)/bin/python scripts/plots.py --runs $(PLOTS)/corners $(PLOTS)/tt $(PLOTS)/model $(PLOTS)/trim --out doc
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Subgem datasheet
 ================
 
-Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz in SKY130, built at transistor level for the receive path of a wired broadband transceiver. It takes a differential signal through a 50 Ω source and drives two loads of 2 pF and 10 kΩ through PMOS source followers. It is built for a chip supply of 2.5 to 5.0 V and a temperature of −40 to 125 °C. The band holds untrimmed at the three corners of the operating conditions, while three crossings outside them need a trim code (see Crossings).
+Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz in SKY130, built at transistor level for the receive path of a wired broadband transceiver. It takes a differential signal through a 50 Ω source and drives two loads of 2 pF and 10 kΩ through PMOS source followers. It is built for a chip supply of 2.5 to 5.0 V and a temperature of −40 to 125 °C. The band holds untrimmed at the three corners of the operating conditions, while three crossings outside them need a trim code (see Crossings), which a search against a reference clock can also find (see Trim search).
 
 Every transconductor is a Nauta inverter unit pair, whose gm follows (vreg + Vtp − Vtn)·sqrt(βn·βp). The inverter rail vreg is therefore the tuning input. A replica Nauta array is held to the conductance of a res_high_po reference string by a degenerated five-transistor error amplifier, which drives a thick-oxide PMOS pass device from the chip supply, so each section frequency is set by a resistor and a MIM capacitor. The loop holds a unit at 385 µS.
 
@@ -339,6 +339,51 @@ Trim
 
 Three static pins select Kelvin taps of the reference string through a three-level tree of g5v0d10v5 switches, which carry no DC current. Open pins are held at code 100 by long-channel pulls, and ``make open-trim`` gives 1.945 and 38.69 MHz with the pins left open, the same as with the pins driven. ``make trim-supply`` gives an upper edge shift from 2.5 to 5.0 V of 0.19%, 0.36% and 0.94% at codes 000, 100 and 111 (tt).
 
+Trim search
+-----------
+
+A rising edge of cal starts a search against the 25 MHz reference. The search logic enables the master oscillator tosc, a copy of biquad_hf's loop that tracks the upper edge, and makes three successive-approximation decisions from code 100, each on a count of reference cycles across 256 oscillator periods after a settle of 64 reference cycles. It then switches the oscillator off, holds the code and raises cal_done. The trim bench co-simulates the logic's RTL in the whole filter and runs the ac analysis at the found code (``signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Found code
+     -
+     - 100
+     - 111
+     - 000
+   * - Search time, µs
+     - ≤ 40
+     - 29.92
+     - 33.60
+     - 28.20
+   * - Lower edge at the found code, MHz
+     - 1.5 to 2.5
+     - 1.951
+     - 1.878
+     - 2.039
+   * - Upper edge at the found code, MHz
+     - 30 to 50
+     - 38.53
+     - 37.64
+     - 40.15
+   * - Oscillator over the upper edge, from its tt value
+     - ±1.5%
+     - 0
+     - −0.16%
+     - +0.95%
+   * - Oscillator current once off, µA
+     - ≤ 1
+     - 0.0003
+     - 0.0001
+     - 0.060
+
 Model
 -----
 
@@ -372,7 +417,7 @@ Gain of the model (dashed) and of the transistors at tt, slow_cold and fast_hot,
 Typical curves
 --------------
 
-The curves are drawn by scripts/plots.py from the runs that ``make plots`` makes with ``signoff sim signoff/subgem.toml`` and ``--samples 0``: the ac and startup benches at the three corners, and the gm, thd and noise benches at tt. Their netlist is the sign-off run's (schematic).
+The curves are drawn by scripts/plots.py from the runs that ``make plots`` makes with ``signoff sim signoff/subgem.toml`` and ``--samples 0``: the ac, startup and trim benches at the three corners, and the gm, thd and noise benches at tt. Their netlist is the sign-off run's (schematic).
 
 .. image:: ac_response.png
    :alt: differential gain against frequency at tt, slow_cold and fast_hot
@@ -398,6 +443,11 @@ vreg and vq after a 1 µs supply ramp (dotted line at its end), startup bench at
    :alt: input-referred noise density from 2 to 40 MHz
 
 Input-referred noise density, noise bench at tt, 125 °C (the row's condition) and 27 °C, ``make plots``.
+
+.. image:: trim_search.png
+   :alt: oscillator frequency and trial code against time during the trim search
+
+Oscillator frequency over sixteen periods (upper) and the trial code (lower) during the search, trim bench at the three corners, ``make plots``. The transient's 1.5 ns step reads the oscillator about 0.9% slow.
 
 Mismatch
 --------
@@ -520,10 +570,10 @@ Crossings
      - edges 2.412 and 47.20 MHz, inside untrimmed, with vq at 1.560 V and the Q loop's dc gain at 30.1 dB.
    * - tt, 125 °C, res and cap high
      - no
-     - edges 1.467 and 29.23 MHz, both outside. Code 111 brings them back to 1.723 and 34.22 MHz.
+     - edges 1.467 and 29.23 MHz, both outside. Code 111 brings them back to 1.723 and 34.22 MHz, and the search finds code 111 (``make trim-crossings``).
    * - tt, −40 °C, res and cap low
      - no
-     - edges 2.634 and 51.67 MHz, both outside. Code 000 brings them back to 2.149 and 42.34 MHz.
+     - edges 2.634 and 51.67 MHz, both outside. Code 000 brings them back to 2.149 and 42.34 MHz, and the search finds code 000 (``make trim-crossings``).
    * - ff, −40 °C, res and cap high, 2.5, 3.3 and 5.0 V
      - yes
      - rail loop 85.3° to 85.4°, Q loop 85.6° to 86.3°

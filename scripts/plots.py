@@ -22,6 +22,8 @@ SPECTRUM_TOP = 100e6
 FLOOR_DBC = -160.0
 SIZE = (6.4, 4.0)
 DPI = 100
+TRIM_PERIODS = 16
+TRIM_BRIDGE_START = 50e-9
 # ngspice's print cuts a column name to this many characters
 COLUMN_WIDTH = 15
 
@@ -149,6 +151,44 @@ def load_model(runs):
     return curves
 
 
+def load_trim(runs):
+    names = ("time", "v(xdut.osc_clk)", "v(xdut.osc_en)", "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)")
+    curves = {}
+    for corner in CORNERS:
+        vectors = real_plot(find(runs, "trim", corner, "search.raw"), names)
+        time = vectors["time"]
+        level = 0.5 * np.max(vectors["v(xdut.osc_en)"])
+        clock = vectors["v(xdut.osc_clk)"] > level
+        rising = time[1:][~clock[:-1] & clock[1:]]
+        if len(rising) < 2 * TRIM_PERIODS:
+            raise PlotError(f"trim at {corner}: {len(rising)} oscillator edges")
+        # oscillator frequency over each run of sixteen periods, as trimcal's divider sees it
+        middle = rising[TRIM_PERIODS:] - (rising[TRIM_PERIODS:] - rising[:-TRIM_PERIODS]) / 2
+        frequency = TRIM_PERIODS / (rising[TRIM_PERIODS:] - rising[:-TRIM_PERIODS])
+        code = sum((vectors[f"v(xdut.code{bit})"] > level).astype(int) << bit for bit in (2, 1, 0))
+        # the code lines leave 0 V as the logic's bridges start
+        settled = time > TRIM_BRIDGE_START
+        curves[corner] = (middle, frequency, time[settled], code[settled])
+    return curves
+
+
+def draw_trim(pyplot, data):
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner, (middle, frequency, time, code) in data.items():
+        line, = upper.plot(middle * 1e6, frequency / 1e6, label=corner, linewidth=1)
+        lower.step(time * 1e6, code, where="post", color=line.get_color(), label=corner)
+    upper.set_ylabel("tosc (MHz)")
+    lower.set_ylabel("Trim code")
+    lower.set_yticks(range(8))
+    lower.set_xlabel("Time (µs)")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    lower.set_xlim(left=0)
+    upper.legend(loc="upper left", ncol=3, fontsize="small")
+    upper.set_ylim(25, 55)
+    return figure
+
+
 def megahertz_axis(axes, low, high, ticks):
     axes.set_xscale("log")
     axes.set_xlim(low / 1e6, high / 1e6)
@@ -258,6 +298,7 @@ PLOTS = {
     "startup": (load_startup, draw_startup),
     "noise_density": (load_noise, draw_noise),
     "model_agreement": (load_model, draw_model),
+    "trim_search": (load_trim, draw_trim),
 }
 
 

@@ -27,6 +27,7 @@ def test_tiny_runs_are_plotted(tmp_path):
 @pytest.mark.parametrize("runs, selection, message", [
     ("plots", ("--plot", "startup"), "startup: no spec/startup/tt/startup.raw"),
     ("plots", (), "thd_spectrum: no spec/thd/tt/tran.raw"),
+    ("plots", ("--plot", "trim_search"), "trim_search: no spec/trim/tt/search.raw"),
     ("plots_broken", ("--plot", "gm_curves"), "no column gm_unregulated_us"),
     ("nowhere", ("--plot", "gm_curves"), "does not exist"),
 ])
