@@ -342,7 +342,7 @@ Three static pins select Kelvin taps of the reference string through a three-lev
 Trim search
 -----------
 
-A rising edge of cal starts a search against the 25 MHz reference. The search logic enables the master oscillator tosc, a copy of biquad_hf's loop that tracks the upper edge, and makes three successive-approximation decisions from code 100, each on a count of reference cycles across 256 oscillator periods after a settle of 64 reference cycles. It then switches the oscillator off, holds the code and raises cal_done. The trim bench co-simulates the logic's RTL in the whole filter and runs the ac analysis at the found code (``signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot``):
+A rising edge of cal starts a search against the 25 MHz reference. The search logic enables the master oscillator tosc, a copy of biquad_hf's loop that tracks the upper edge, and makes three successive-approximation decisions from code 100, each on a count of reference cycles across 256 oscillator periods after a settle of 32 reference cycles. It then switches the oscillator off, holds the code and raises cal_done. The trim bench co-simulates the logic's RTL in the whole filter and runs the ac analysis at the found code (``signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot``):
 
 .. list-table::
    :header-rows: 1

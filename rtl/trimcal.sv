@@ -5,7 +5,9 @@ module trimcal #(
   // 100 and 101 (39.91 MHz) gives 160.4. A count of 160 or more keeps the trial bit, so the
   // search ends on the highest code at or below that midpoint, the one nearest 38.87 MHz.
   parameter int unsigned TARGET = 160,
-  parameter int unsigned SETTLE = 64
+  // the rail settles to 0.4 mV (about 0.05% of the oscillator) within 1.2 us of a two-code step at
+  // fast_hot, its slowest corner, so a settle of 32 cycles (1.28 us) leaves under a tenth of a count
+  parameter int unsigned SETTLE = 32
 ) (
   input  logic refclk,
   input  logic cal,

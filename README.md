@@ -122,7 +122,7 @@ Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biqu
 
 ## Calibrated mode
 
-A rising edge of cal starts the search. trimcal waits 64 reference cycles and for the rail-good flag, enables tosc, and counts reference cycles across 256 oscillator periods (about 165 counts at tt, 0.6% a count). Three successive-approximation decisions from code 100 follow, each after a fresh settle, and the search ends on the code whose oscillator lies nearest its tt frequency. The oscillator is then switched off, the code is held and cal_done rises. A count that overflows, a window that the oscillator does not close, or a reference clock that stops inside a window repeats the decision, and a falling rail-good restarts the search from 100.
+A rising edge of cal starts the search. trimcal waits 32 reference cycles and for the rail-good flag, enables tosc, and counts reference cycles across 256 oscillator periods (about 165 counts at tt, 0.6% a count). Three successive-approximation decisions from code 100 follow, each after a fresh settle, and the search ends on the code whose oscillator lies nearest its tt frequency. The oscillator is then switched off, the code is held and cal_done rises. A count that overflows, a window that the oscillator does not close, or a reference clock that stops inside a window repeats the decision, and a falling rail-good restarts the search from 100.
 
 The trim bench runs the search in a transient of the whole filter, with trimcal's RTL co-simulated in Icarus and a 25 MHz reference, then drives the trim pins to the found code and runs the ac analysis there and at both neighbours. Its figures at the three corners (`signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot`):
 
