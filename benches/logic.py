@@ -19,7 +19,7 @@ INTERFACE_DECK = """trimcal reset through trimsel
 {cell}
 vsup vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-xbias vdd 0 vbn vbp vbr bias
+xbias vdd 0 vbn vbp vbr vbpb bias
 vrefclk refclk 0 pulse(0 {dvdd} 10n 100p 100p 19.9n 40n)
 vosc osc_clk 0 pulse(0 {dvdd} 3n 100p 100p 12.1n 24.4n)
 vcal cal 0 0

@@ -15,7 +15,7 @@ vtrim0 trim0 0 0
 rsp inp 0 25
 rsn inn 0 25
 
-xbias vdd 0 vbn vbp vbr bias
+xbias vdd 0 vbn vbp vbr vbpb bias
 xrep vdd 0 vreg amp_out vbn vbp vbr trim0 trim1 trim2 vc qdrive_a qdrive_b qref_a qref_b prebias osc_hi osc_lo replica
 xpass vdd 0 gate vreg pass
 xq vdd 0 vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qamp qgate qtune

@@ -3,7 +3,7 @@ subgem code selection against a slow dvdd ramp
 .include ../cells/bias.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbn vbp vbr bias
+xbias vdd 0 vbn vbp vbr vbpb bias
 
 * pins at 000, found code 111, cal and osc_en tied to dvdd, so only the dvdd detector decides
 vdvdd dvdd 0 pwl(0 0 2u 0 22u 2.0 24u 2.0 24.001u 0)

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbn vbp vbr
+.subckt bias vdd vss vbn vbp vbr vbpb
 
 * beta multiplier, pmos side
 * 10 uA at vsg 1.33 V, the vbp line size
@@ -46,6 +46,17 @@ Xs3 vcp st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * pulls vbp down while st is high
 Xs4 vbp st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* buffer gate line
+* the vbn branch repeated with the pmos as diode, which holds vbpb at vbp without loading the core
+* matches xn1
+Xgn nf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* matches xnc1
+Xgnc vbpb vcn nf vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* matches xpc1
+Xgpc vbpb vcp ng ng sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* matches xp1
+Xgp ng vbpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * vgs/r current
 * 5 uA from vbp
 Xpa nq vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -66,8 +77,8 @@ Xmb nmb nm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 * matches xpqd
 Xpqb nr vcp nmb nmb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vbr start-up
-* xpa alone charges the 4 pF of vbr slowly, so xkp adds four times its current until xmd conducts
-Xkp nk vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* xpa alone charges the 4 pF of vbr slowly, so xkp adds eight times its current until xmd conducts
+Xkp nk vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xkw vbr ky nk vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half of xmd against a twentieth of xn1: opens xkw once xmd carries a tenth of the reference
 Xks ky nm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -97,5 +108,7 @@ Cwnmd nmd vss 2f
 Cwnmb nmb vss 2f
 Cwnk nk vss 2f
 Cwky ky vss 2f
+Cwnf nf vss 2f
+Cwng ng vss 2f
 
 .ends bias

@@ -1,5 +1,5 @@
 .subckt subgem vdd vss inp inn outp outn trim0 trim1 trim2 vreg vq dvdd refclk cal cal_done
-xbias vdd vss vbn vbp vbr bias
+xbias vdd vss vbn vbp vbr vbpb bias
 xrep vdd vss vreg gate vbn vbp vbr sel0 sel1 sel2 vc qdrive_a qdrive_b qref_a qref_b prebias osc_hi osc_lo replica
 xpass vdd vss gate vreg pass
 xq vdd vss vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qgate qgate qtune
@@ -12,8 +12,8 @@ xcal dvdd vss refclk cal osc_clk rail_good osc_en code2 code1 code0 cal_done tri
 xlf inp inn n1p n1n vreg vq vss biquad_lf
 xhf n1p n1n n2p n2n vreg vq vss biquad_hf
 
-xbufp vdd vss n2p outp vbp buffer
-xbufn vdd vss n2n outn vbp buffer
+xbufp vdd vss n2p outp vbpb buffer
+xbufn vdd vss n2n outn vbpb buffer
 
 * wire load estimates
 cwn1p n1p vss 20f
@@ -25,6 +25,7 @@ cwvreg vreg vss 100f
 cwvq vq vss 50f
 cwvbn vbn vss 50f
 cwvbp vbp vss 50f
+cwvbpb vbpb vss 50f
 cwvbr vbr vss 50f
 cwvc vc vss 20f
 cwqdrive_a qdrive_a vss 20f
