@@ -141,7 +141,7 @@ crossings: venv
 # the trim search: 30 mismatch samples at slow_cold, then the passive crossings
 trim-mismatch30: venv layout rtl
 	@$(RECORD); out=$(REVIEW)/trim30_slow_cold; \
-	record $$out.log $(SIM) trim --corner slow_cold --samples 30 -j 5 --out $$out; \
+	record $$out.log $(SIM) trim --corner slow_cold --samples 30 -j 7 --out $$out; \
 	python3 scripts/review.py spread $$out --bench trim --corner slow_cold --samples 30 \
 	  --config signoff/subgem.toml --row trim_lower_edge --row trim_upper_edge --show code || status=1; \
 	python3 scripts/review.py spread $$out --bench trim --corner slow_cold --samples 30 \

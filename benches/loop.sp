@@ -21,8 +21,8 @@ xpass vdd 0 gate vreg pass
 xq vdd 0 vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qamp qgate qtune
 xlf inp inn n1p n1n vreg vq 0 biquad_lf
 xhf n1p n1n n2p n2n vreg vq 0 biquad_hf
-xbufp vdd 0 n2p outp vbp buffer
-xbufn vdd 0 n2n outn vbp buffer
+xbufp vdd 0 n2p outp vbpb buffer
+xbufn vdd 0 n2n outn vbpb buffer
 cwn1p n1p 0 20f
 cwn1n n1n 0 20f
 cwn2p n2p 0 10f
@@ -32,6 +32,7 @@ cwvreg vreg 0 100f
 cwvq vq 0 50f
 cwvbn vbn 0 50f
 cwvbp vbp 0 50f
+cwvbpb vbpb 0 50f
 cwvbr vbr 0 50f
 cwvc vc 0 20f
 cwqdrive_a qdrive_a 0 20f

@@ -27,7 +27,7 @@ The response is split into a high-pass section (biquad_lf) and a low-pass sectio
    * - biquad_hf
      - low-pass loop of the same pairs, driven by the gm_in pair from the high-pass node 1, output at node 2, drawn
    * - bias
-     - cascoded beta multiplier with res_high_po and start-up (vbn, vbp), and a Vgs/R current for the replica (vbr)
+     - cascoded beta multiplier with res_high_po and start-up (vbn, vbp), a gate line for the buffers (vbpb), and a Vgs/R current for the replica (vbr)
    * - replica
      - replica arrays of 8 units a side, midpoint array of 16 units, 48-segment reference string with a three-level Kelvin tap tree, Gm-R bridge, degenerated error amplifier, Schmitt-trigger rail detector and pre-bias of the pass gate
    * - pass
@@ -241,7 +241,7 @@ Every figure of the table below is from the sign-off run ``signoff run signoff/s
      - ≤ 20 at tt
      - 13.8
      - 7.2
-     - 36.3
+     - 36.5
      - schematic
    * - Upper edge of the model against the transistors, %
      - ≤ 3
@@ -332,7 +332,7 @@ Power is drawn from vdd with both outputs loaded, averaged over the last microse
      - 7.2 mW
    * - fast_hot
      - 5.0 V
-     - 36.3 mW
+     - 36.5 mW
 
 Trim
 ----
@@ -581,11 +581,11 @@ Crossings
      - no
      - vq settles at 1.786 V against the 1.8 V of its own row. Rail loop 84.3°, Q loop 86.4°, and the rails, loops and start-up meet their rows.
    * - 10 start-up samples at slow_cold
-     - no
-     - vq settles within 1% by 4.11 to 5.001 µs against the 5 µs of its own row. The rail meets its rows in all ten.
-   * - 10 start-up samples at fast_hot
      - yes
-     - every rail row met, vq at most 1.714 V
+     - rail 2.86 to 3.05 µs, reference 2.13 to 2.25 µs and vq 2.94 to 3.45 µs, every sample by 4 µs
+   * - 10 start-up samples at fast_hot
+     - no
+     - nine samples settle by 2.04 µs. In sample 5 the reference operating point of the bench lies on a second state of the Q loop (vq 2.649 V), while the start-up itself settles vq at 1.747 V by 1.86 µs.
    * - 100 µs supply ramp at tt, slow_cold and fast_hot
      - yes
      - rail peak within 1.7 mV of the settled rail, filter nodes at their live points. vq overshoots its settled value by 92 mV at tt and 58 mV at slow_cold (peak 1.377 and 1.508 V) and 2 mV at fast_hot

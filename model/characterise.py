@@ -202,7 +202,7 @@ def operating_point(path):
                 return values[key]
         raise ModelError(f"{path}: no voltage of {net} in the operating point")
     found = {node: voltage(net) for node, net in OP_VECTORS.items()}
-    for rail, net in (("vreg", "vreg"), ("vq", "vq"), ("vbp", "xdut.vbp")):
+    for rail, net in (("vreg", "vreg"), ("vq", "vq"), ("vbpb", "xdut.vbpb")):
         found[rail] = voltage(net)
     return found
 
@@ -224,8 +224,8 @@ def deck(header, netlist, groups, op, vdd, mims):
         lines.append("")
 
     lines += ["* buffer with its load, output probed by a current",
-              f"vbp vbp 0 {op['vbp']}", f"vbin bin gsweep dc {op['b2']}",
-              "xbuffer vdd 0 bin bout vbp buffer",
+              f"vbpb vbpb 0 {op['vbpb']}", f"vbin bin gsweep dc {op['b2']}",
+              "xbuffer vdd 0 bin bout vbpb buffer",
               f"rload bout 0 {LOAD_R}", f"cload bout 0 {LOAD_C}", "iprobe 0 bout dc 0", ""]
     lines.append("* capacitors, one of each size")
     for index, (w, l) in enumerate(mims):

@@ -48,7 +48,7 @@ One block is one subcircuit in one file under cells/. The top-level netlist cell
 |---|---|
 | biquad_lf | high-pass two-integrator loop of unit pairs at two units a side (gm1, gm2, gmq), a common-mode set at each node pair with self, fixed cross and tuning cross pairs, input through C1 |
 | biquad_hf | low-pass loop of the same pairs, driven by the gm_in pair from the high-pass node 1, output at node 2; drawn by layout/biquad_hf.py |
-| bias | cascoded beta multiplier with res_high_po and start-up (vbn, vbp), and a Vgs/R current for the replica (vbr) |
+| bias | cascoded beta multiplier with res_high_po and start-up (vbn, vbp), a gate line for the buffers (vbpb), and a Vgs/R current for the replica (vbr) |
 | replica | replica arrays of 8 units a side, midpoint array of 16 units, 48-segment Rref string with a three-level Kelvin tap tree, Gm-R bridge with resistor load and weak common-mode hold, PMOS level shift, degenerated error amplifier, Schmitt-trigger rail detector and pre-bias of the pass gate |
 | pass | 600/0.5 µm g5v0d10v5 PMOS pass device, 10 pF gate capacitor to vdd, 20 pF rail decoupling |
 | qtune | Q replica of eight biquad_lf node-2 pairs, level shifts, two-pair error amplifier, state clamp, vq device, 2 pF gate and 5 pF vq capacitors, start-up hold of vq on vreg |
@@ -81,15 +81,15 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Q loop dc gain, dB | none | 42.0 | 41.0 | 34.6 |
 | High-pass section Q | 0.980 to 1.040 (own row) | 0.994 | 1.023 | 1.006 |
 | Low-pass section Q, extracted | 0.996 to 1.058 (own row) | 1.011 | 1.044 | 1.016 |
-| Rail within 1% after a 1 µs ramp, µs | ≤ 5 | 2.05 | 3.04 | 1.95 |
+| Rail within 1% after a 1 µs ramp, µs | ≤ 5 | 1.94 | 2.96 | 1.84 |
 | Rail peak, V | ≤ 1.95 | 1.286 | 1.454 | 1.184 |
 | Settled rail, V | ≤ 1.8 | 1.284 | 1.434 | 1.184 |
-| Reference current within 5%, µs | ≤ 5 | 1.47 | 3.19 | 1.16 |
-| vq within 1% after the ramp, µs | ≤ 5 (own row) | 2.43 | 3.24 | 2.06 |
+| Reference current within 5%, µs | ≤ 5 | 1.49 | 2.18 | 1.05 |
+| vq within 1% after the ramp, µs | ≤ 5 (own row) | 2.31 | 3.13 | 1.95 |
 | Highest vq, equal to its settled value, V | ≤ 1.8 (own row) | 1.286 | 1.451 | 1.563 |
 | Rail back from the detector's middle state, µs | ≤ 5 (own row) | 0.72 | 1.26 | 0.88 |
 | Filter nodes off their live point after the ramp, mV | ≤ 20 (own row) | < 0.001 | < 0.001 | < 0.001 |
-| Chip-supply power, outputs loaded, mW | ≤ 20 at tt | 13.8 | 7.2 | 36.3 |
+| Chip-supply power, outputs loaded, mW | ≤ 20 at tt | 13.8 | 7.2 | 36.5 |
 | Upper edge of the model against the transistors, % | ≤ 3 | 0.84 | 0.38 | 1.17 |
 | Gain of the model against the transistors, largest difference between the edges, dB | none | 0.08 | 0.05 | 0.10 |
 | IM3 on the model, two 150 mV pp tones at 10 and 10.2 MHz, dBc | ≤ −45 (stretch) | −54.4 | −49.9 | −53.3 |
