@@ -179,6 +179,16 @@ module logic_testbench;
     check_hold(what, found);
   endtask
 
+  task automatic finish_search(input string what);
+    realtime elapsed;
+    wait_done(SEARCH_LIMIT, elapsed);
+    check_result(what, elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
+  endtask
+
+  task automatic wait_periods(input int count);
+    wait (dut.state == dut.COUNTING && dut.started && dut.periods == 4'(count));
+  endtask
+
   task automatic check_quiet(input string what, input realtime span, input logic [2:0] held);
     repeat (int'(span / 500.0)) begin
       #500;
@@ -251,18 +261,16 @@ module logic_testbench;
     start_search();
     check_quiet("stalled from the start", 100e3, 3'b100);
     stalled = 1'b0;
-    wait_done(SEARCH_LIMIT, elapsed);
-    check_result("stalled from the start, then running", elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
+    finish_search("stalled from the start, then running");
 
     // oscillator stalling inside a count
     offset = 0.90;
     start_search();
-    wait (dut.state == dut.COUNTING && dut.started && dut.periods == 4'd8);
+    wait_periods(8);
     stalled = 1'b1;
     check_quiet("stalled inside a count", 20e3, 3'bxxx);
     stalled = 1'b0;
-    wait_done(SEARCH_LIMIT, elapsed);
-    check_result("stalled inside a count, then running", elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
+    finish_search("stalled inside a count, then running");
 
     // rail good 10 us late
     offset = 0.95;
@@ -274,8 +282,7 @@ module logic_testbench;
       check(dut.state != dut.COUNTING, "late rail good: count before the rail is good");
     end
     rail_good = 1'b1;
-    wait_done(SEARCH_LIMIT, elapsed);
-    check_result("late rail good", elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
+    finish_search("late rail good");
 
     // rail good dropping inside the search
     offset = 1.05;
@@ -284,21 +291,19 @@ module logic_testbench;
     #150 check(code === 3'b100 && cal_done === 1'b0,
                $sformatf("rail drop: code %b, cal_done %b, no restart from 100", code, cal_done));
     #350 rail_good = 1'b1;
-    wait_done(SEARCH_LIMIT, elapsed);
-    check_result("rail good dropping for 500 ns", elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
+    finish_search("rail good dropping for 500 ns");
 
     // reference clock stopping for 3 cycles inside a count, then for 20 us
     offset = 1.15;
     start_search();
-    wait (dut.state == dut.COUNTING && dut.started && dut.periods == 4'd5);
+    wait_periods(5);
     #13 refclk_running = 1'b0;
     #(3 * REF_PERIOD) refclk_running = 1'b1;
-    wait (dut.state == dut.COUNTING && dut.started && dut.periods == 4'd10);
+    wait_periods(10);
     #13 refclk_running = 1'b0;
     check_quiet("reference clock stopped", 20e3, 3'bxxx);
     refclk_running = 1'b1;
-    wait_done(SEARCH_LIMIT, elapsed);
-    check_result("reference clock stopped twice", elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
+    finish_search("reference clock stopped twice");
 
     // cal low inside a search, with the reference clock running and stopped
     offset = 0.85;
