@@ -176,7 +176,8 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make rtl` | compiles rtl/trimcal.sv for Icarus and writes its synthesised view for the analog benches (build/rtl/) |
 | `make logic` | the logic bench alone: the Icarus testbench of trimcal and its reset co-simulated through trimsel |
 | `make trim-crossings` | the trim bench at the passive crossings (125 °C with res and cap high, −40 °C with both low) |
-| `make trim-mismatch30` | the trim bench with 30 mismatch samples at slow_cold, with the count of samples inside each window |
+| `make trim-mismatch30` | the trim bench with 30 mismatch samples at slow_cold, with the count of samples inside each window and inside both |
+| `make trim-toggle` | the search at tt with a 10 MHz tone through the filter, cal taken low for 2 µs after the first search and high again |
 | `make check` | runs the tests of the measurement scripts and of the model, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make review` | the runs kept outside sign-off for the design review, recorded in doc/design_review.rst |
 | `make mismatch30` | 30-sample ac runs at tt, slow_cold and fast_hot, printing each edge's σ and the count of samples inside its window |
