@@ -9,7 +9,8 @@ import sys
 import tomllib
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LOGS = ("run.log", "post.log")
+# a deck bench prints into run.log and its post script into post.log; a command bench into command.log
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class ReviewError(ValueError):
