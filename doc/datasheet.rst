@@ -384,6 +384,8 @@ A rising edge of cal starts a search against the 25 MHz reference. The search lo
      - 0.0001
      - 0.060
 
+In 30 mismatch samples at slow_cold (``make trim-mismatch30``) the found code puts 30 of 30 samples inside both locked windows, against 19 of 30 untrimmed. 29 samples end on code 111, the top of the trim range, and their upper edges span 34.21 to 39.65 MHz. With cal taken low and high again while a 10 MHz tone runs through the filter (``make trim-toggle``, tt), both searches find code 100 and the tone's output amplitude moves by 0.15 dB over the run.
+
 Model
 -----
 
