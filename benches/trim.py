@@ -31,9 +31,9 @@ MAX_STEP = "1.5n"
 
 # ac bench at tt, code 100: signoff sim signoff/subgem.toml ac --corner tt --samples 0
 TT_UPPER_MHZ = 38.533
-# oscillator over upper edge at the third trial, tt: 40.563 MHz at code 101 against 40.58 MHz in
-# signoff sim signoff/subgem.toml trim --corner tt
-TT_RATIO = 0.99965
+# oscillator over upper edge at the third trial, tt: 40.509 MHz at code 101 against 40.58 MHz in
+# the trim bench of the sign-off run
+TT_RATIO = 0.99832
 
 # cal toggle record: cal rises after the filter has settled on the tone, falls once the first
 # search has had its time, and rises again

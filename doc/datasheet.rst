@@ -342,7 +342,7 @@ Three static pins select Kelvin taps of the reference string through a three-lev
 Trim search
 -----------
 
-A rising edge of cal starts a search against the 25 MHz reference. The search logic enables the master oscillator tosc, a copy of biquad_hf's loop that tracks the upper edge, and makes three successive-approximation decisions from code 100, each on a count of reference cycles across 256 oscillator periods after a settle of 32 reference cycles. It then switches the oscillator off, holds the code and raises cal_done. The trim bench co-simulates the logic's RTL in the whole filter and runs the ac analysis at the found code (``signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot``):
+A rising edge of cal starts a search against the 25 MHz reference. The search logic enables the master oscillator tosc, a copy of biquad_hf's loop that tracks the upper edge, and makes three successive-approximation decisions from code 100, each on a count of reference cycles across 256 oscillator periods after a settle of 32 reference cycles. It then switches the oscillator off, holds the code and raises cal_done. The trim bench co-simulates the logic's RTL in the whole filter and runs the ac analysis at the found code. Its figures in the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -360,9 +360,9 @@ A rising edge of cal starts a search against the 25 MHz reference. The search lo
      - 000
    * - Search time, µs
      - ≤ 40
-     - 29.92
-     - 33.60
-     - 28.20
+     - 25.12
+     - 28.16
+     - 23.00
    * - Lower edge at the found code, MHz
      - 1.5 to 2.5
      - 1.951
@@ -376,15 +376,15 @@ A rising edge of cal starts a search against the 25 MHz reference. The search lo
    * - Oscillator over the upper edge, from its tt value
      - ±1.5%
      - 0
-     - −0.16%
-     - +0.95%
+     - −0.04%
+     - +0.94%
    * - Oscillator current once off, µA
      - ≤ 1
      - 0.0003
      - 0.0001
      - 0.060
 
-In 30 mismatch samples at slow_cold (``make trim-mismatch30``) the found code puts 30 of 30 samples inside both locked windows, against 19 of 30 untrimmed. 29 samples end on code 111, the top of the trim range, and their upper edges span 34.21 to 39.65 MHz. With cal taken low and high again while a 10 MHz tone runs through the filter (``make trim-toggle``, tt), both searches find code 100 and the tone's output amplitude moves by 0.15 dB over the run.
+In 30 mismatch samples at slow_cold (``make trim-mismatch30``) the found code puts 30 of 30 samples inside both locked windows, against 23 of 30 in the untrimmed ac run (``make mismatch30``). 29 samples end on code 111, the top of the trim range, and their upper edges span 34.21 to 39.65 MHz. With cal taken low and high again while a 10 MHz tone runs through the filter (``make trim-toggle``, tt), both searches find code 100 and the tone's output amplitude moves by 0.15 dB over the run.
 
 Model
 -----
@@ -465,19 +465,19 @@ The sign-off run holds the band rows on 10 mismatch samples and THD on 5, at tt:
      - Netlist
    * - Lower edge, 10 samples
      - 1.5 to 2.5 MHz
-     - 1.894 to 2.116 MHz
+     - 1.870 to 1.996 MHz
      - schematic
    * - Upper edge, 10 samples
      - 30 to 50 MHz
-     - 35.44 to 39.42 MHz
+     - 36.44 to 40.34 MHz
      - schematic
    * - Ripple, 10 samples
      - ≤ 2 dB
-     - 0.92 to 1.30 dB
+     - 0.95 to 1.36 dB
      - schematic
    * - THD, 5 samples
      - ≤ −34 dBc
-     - −46.5 to −41.1 dBc
+     - −45.9 to −44.6 dBc
      - schematic
 
 ``make mismatch30`` runs the ac bench with 30 samples at each corner, on the same netlist:
@@ -492,23 +492,23 @@ The sign-off run holds the band rows on 10 mismatch samples and THD on 5, at tt:
      - Inside 30 to 50 MHz
      - Ripple, largest
    * - tt
-     - 1.982 MHz, 2.81%
+     - 1.970 MHz, 2.63%
      - 30 of 30
-     - 37.77 MHz, 3.33%
+     - 38.14 MHz, 3.39%
      - 30 of 30
-     - 1.30 dB
+     - 1.56 dB
    * - slow_cold
-     - 1.615 MHz, 4.93%
-     - 30 of 30
-     - 30.58 MHz, 5.58%
-     - 19 of 30
-     - 1.60 dB
+     - 1.602 MHz, 4.28%
+     - 29 of 30
+     - 31.10 MHz, 4.31%
+     - 24 of 30
+     - 1.96 dB
    * - fast_hot
-     - 2.433 MHz, 1.84%
-     - 28 of 30
-     - 46.82 MHz, 2.30%
+     - 2.419 MHz, 2.38%
+     - 27 of 30
+     - 46.93 MHz, 2.93%
      - 30 of 30
-     - 1.37 dB
+     - 1.74 dB
 
 Every rail of these runs lay between 1.164 and 1.444 V, so no sample took a second DC state. The σ of a 30-sample run is itself uncertain by about 13%. ``make gm-mismatch`` (gm bench, 10 samples, tt) gives a rail σ of 6.9 mV, which is 1.6% σ of gm at the rail's 0.91 µS/mV.
 
@@ -548,7 +548,7 @@ Figures not met
 
 The following are not met. Each also stands on the project's pending list.
 
-- Edge σ from mismatch is 2.81% (lower) and 3.33% (upper) at tt (``make mismatch30``) against the 2% budget that the corner margin allows. The rail replica and the Q replica hold the largest shares. Power is spent (13.8 mW of the 14 mW budget at tt), so neither replica can take more copies. At slow_cold 28 lower and 23 upper edges of 30 lie inside their windows, and at fast_hot 29 and 30 of 30.
+- Edge σ from mismatch is 2.63% (lower) and 3.39% (upper) at tt (``make mismatch30``) against the 2% budget that the corner margin allows. The rail replica and the Q replica hold the largest shares. Power is spent (13.8 mW of the 14 mW budget at tt), so neither replica can take more copies. At slow_cold 29 lower and 24 upper edges of 30 lie inside their windows, and at fast_hot 27 and 30 of 30.
 - The rail replica's share of gm mismatch is 1.55% σ in 30 samples of the gm bench at tt against its 1.5% budget.
 - vq has no absolute ceiling. The Q loop limits vq only through the replica's state. In the 30-sample run at fast_hot vq reaches at most 1.714 V, and the crossing at ss, 125 °C, res low and 5.0 V needs 1.786 V, both under the 1.8 V rating of the tuning pfets, but a larger Q replica offset would not be held. A bandgap ceiling was built and taken out again because it cut the Q loop's phase margin at that crossing.
 

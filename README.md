@@ -101,10 +101,10 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Upper edge shift, 2.5 to 5.0 V | ≤ 2% | 0.14% | tt |
 | Regulated unit gm, 2.5 to 5.0 V | ≤ 2% | 0.033% | tt |
 | Input-referred noise, 2 to 40 MHz | ≤ 400 µVrms | 165 µVrms | tt, 125 °C |
-| Lower edge, 10 mismatch samples | 1.5 to 2.5 MHz | 1.894 to 2.116 MHz | tt |
-| Upper edge, 10 mismatch samples | 30 to 50 MHz | 35.44 to 39.42 MHz | tt |
-| Ripple, 10 mismatch samples | ≤ 2 dB | 0.92 to 1.30 dB | tt |
-| THD, 5 mismatch samples | ≤ −34 dBc | −46.5 to −41.1 dBc | tt |
+| Lower edge, 10 mismatch samples | 1.5 to 2.5 MHz | 1.870 to 1.996 MHz | tt |
+| Upper edge, 10 mismatch samples | 30 to 50 MHz | 36.44 to 40.34 MHz | tt |
+| Ripple, 10 mismatch samples | ≤ 2 dB | 0.95 to 1.36 dB | tt |
+| THD, 5 mismatch samples | ≤ −34 dBc | −45.9 to −44.6 dBc | tt |
 | Edge drift, −40 to 125 °C (stretch) | ≤ 8% | 4.23% | tt |
 | Low-pass section Q, extracted, `signoff run signoff/biquad_hf.toml` | 0.996 to 1.058 | 1.011, 1.044, 1.016 | tt, slow_cold, fast_hot |
 
@@ -112,9 +112,9 @@ The 30-sample ac runs (`make mismatch30`, schematic with biquad_hf extracted) gi
 
 | Corner | Lower edge σ | Lower edges inside | Upper edge σ | Upper edges inside | Ripple, largest |
 |---|---|---|---|---|---|
-| tt | 2.81% | 30 of 30 | 3.33% | 30 of 30 | 1.30 dB |
-| slow_cold | 4.93% | 30 of 30 | 5.58% | 19 of 30 | 1.60 dB |
-| fast_hot | 1.84% | 28 of 30 | 2.30% | 30 of 30 | 1.37 dB |
+| tt | 2.63% | 30 of 30 | 3.39% | 30 of 30 | 1.56 dB |
+| slow_cold | 4.28% | 29 of 30 | 4.31% | 24 of 30 | 1.96 dB |
+| fast_hot | 2.38% | 27 of 30 | 2.93% | 30 of 30 | 1.74 dB |
 
 The edge σ budget of 2% is not met. The design review records the contributors and the attempts, and the crossings outside the locked corners with the trim codes that bring them back.
 
@@ -124,21 +124,21 @@ Area: `signoff run signoff/biquad_hf.toml` reports 2523 µm² for the drawn biqu
 
 A rising edge of cal starts the search. trimcal waits 32 reference cycles and for the rail-good flag, enables tosc, and counts reference cycles across 256 oscillator periods (about 165 counts at tt, 0.6% a count). Three successive-approximation decisions from code 100 follow, each after a fresh settle, and the search ends on the code whose oscillator lies nearest its tt frequency. The oscillator is then switched off, the code is held and cal_done rises. A count that overflows, a window that the oscillator does not close, or a reference clock that stops inside a window repeats the decision, and a falling rail-good restarts the search from 100.
 
-The trim bench runs the search in a transient of the whole filter, with trimcal's RTL co-simulated in Icarus and a 25 MHz reference, then drives the trim pins to the found code and runs the ac analysis there and at both neighbours. Its figures at the three corners (`signoff sim signoff/subgem.toml trim --corner tt,slow_cold,fast_hot`):
+The trim bench runs the search in a transient of the whole filter, with trimcal's RTL co-simulated in Icarus and a 25 MHz reference, then drives the trim pins to the found code and runs the ac analysis there and at both neighbours. Its figures at the three corners, from the trim bench of the sign-off run:
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Trial codes | none | 100, 110, 101, 100 | 100, 110, 111 | 100, 010, 001, 000 |
 | Found code | none | 100 | 111 | 000 |
-| Search time from cal rising, µs | ≤ 40 (own row) | 29.92 | 33.60 | 28.20 |
+| Search time from cal rising, µs | ≤ 40 (own row) | 25.12 | 28.16 | 23.00 |
 | Lower edge at the found code, MHz | 1.5 to 2.5, and 1.756 to 2.146 (own row) | 1.951 | 1.878 | 2.039 |
 | Upper edge at the found code, MHz | 30 to 50, and 34.68 to 42.39 (own row) | 38.53 | 37.64 | 40.15 |
 | Steps from the code nearest 38.53 MHz | ≤ 1 (own row) | 0 | 0 | 0 |
-| Oscillator over the upper edge at the third trial | within 1.5% of tt (own row) | 0.99965 | 0.99805 (−0.16%) | 1.00914 (+0.95%) |
+| Oscillator over the upper edge at the third trial | within 1.5% of tt (own row) | 0.99832 | 0.99795 (−0.04%) | 1.00769 (+0.94%) |
 | Oscillator current once off, µA | ≤ 1 (own row) | 0.0003 | 0.0001 | 0.060 |
-| Oscillator node swing a side once off, mV | ≤ 5 (own row) | 0.093 | 0.061 | 0.0007 |
+| Oscillator node swing a side once off, mV | ≤ 5 (own row) | 0.112 | 0.042 | 0.0006 |
 
-Untrimmed, the same corners give upper edges of 38.53, 31.72 and 47.29 MHz. In 30 mismatch samples at slow_cold (`make trim-mismatch30`) the search puts 30 of 30 inside both locked windows, against 19 of 30 untrimmed, and 29 of 30 inside both calibrated windows, with upper edges of 34.21 to 39.65 MHz. 29 of those samples end on code 111, the top of the trim range. With cal taken low and high again while a 10 MHz tone runs through the filter (`make trim-toggle`, tt), both searches find code 100 and the tone's output moves by 0.15 dB over the run. The transient uses a sine reference and a 1.5 ns step, at which the oscillator reads 0.9% slow against the tosc bench at tt, so the ratio row takes its tt value from the trim bench itself.
+Untrimmed, the same corners give upper edges of 38.53, 31.72 and 47.29 MHz. In 30 mismatch samples at slow_cold (`make trim-mismatch30`) the search puts 30 of 30 inside both locked windows, against 23 of 30 in the untrimmed ac run (`make mismatch30`), and 29 of 30 inside both calibrated windows, with upper edges of 34.21 to 39.65 MHz. 29 of those samples end on code 111, the top of the trim range. With cal taken low and high again while a 10 MHz tone runs through the filter (`make trim-toggle`, tt), both searches find code 100 and the tone's output moves by 0.15 dB over the run. The transient uses a sine reference and a 1.5 ns step, at which the oscillator reads 0.9% slow against the tosc bench at tt, so the ratio row takes its tt value from the trim bench itself.
 
 The oscillator alone, in the tosc bench of the sign-off run:
 
