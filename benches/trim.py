@@ -237,12 +237,6 @@ echo "idle_ua = $&total"
 """
 
 
-def crossings(time, wave, level):
-    above = wave > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-
-
 def logic_at(time, wave, level, when):
     return int(np.interp(when, time, wave) > level)
 
@@ -253,7 +247,7 @@ def search_figures(path, dvdd):
     plot = rawfile.find(path, names)
     time = np.real(plot["time"])
     level = dvdd / 2
-    done = crossings(time, np.real(plot["v(cal_done)"]), level)
+    done = edges.rising(time, np.real(plot["v(cal_done)"]), level)
     done = done[done > CAL_RISE]
     finished = len(done) > 0
     t_done = done[0] if finished else time[-1]
@@ -278,7 +272,7 @@ def search_figures(path, dvdd):
     frequency = None
     if len(trials) >= 3:
         start, end, third = trials[2]
-        edges_in = crossings(time, np.real(plot["v(xdut.osc_clk)"]), level)
+        edges_in = edges.rising(time, np.real(plot["v(xdut.osc_clk)"]), level)
         window = edges_in[(edges_in > end - 0.6 * (end - start)) & (edges_in < end)]
         if len(window) > 10:
             frequency = (len(window) - 1) / (window[-1] - window[0])
@@ -303,7 +297,7 @@ def toggle_figures(path, dvdd):
     level = dvdd / 2
     low = TOGGLE_CAL_RISE + SEARCH_LIMIT + TAIL
     high = low + TOGGLE_LOW_SPAN
-    done = crossings(time, np.real(plot["v(cal_done)"]), level)
+    done = edges.rising(time, np.real(plot["v(cal_done)"]), level)
     figures = {}
     for name, start, end in (("first", TOGGLE_CAL_RISE, low), ("second", high, time[-1])):
         inside = done[(done > start) & (done < end)]

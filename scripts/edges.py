@@ -29,6 +29,13 @@ def response(path):
     return frequency, 20 * np.log10(np.maximum(np.abs(gain[order]), 1e-30))
 
 
+def rising(time, wave, level):
+    # times at which a waveform rises through level, interpolated between samples
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
 def crossing(frequency, gain_db, level, index):
     # linear in dB against log frequency between samples index and index + 1
     low, high = np.log(frequency[index]), np.log(frequency[index + 1])

@@ -158,8 +158,7 @@ def load_trim(runs):
         vectors = real_plot(find(runs, "trim", corner, "search.raw"), names)
         time = vectors["time"]
         level = 0.5 * np.max(vectors["v(xdut.osc_en)"])
-        clock = vectors["v(xdut.osc_clk)"] > level
-        rising = time[1:][~clock[:-1] & clock[1:]]
+        rising = edges.rising(time, vectors["v(xdut.osc_clk)"], level)
         if len(rising) < 2 * TRIM_PERIODS:
             raise PlotError(f"trim at {corner}: {len(rising)} oscillator edges")
         # oscillator frequency over each run of sixteen periods, as trimcal's divider sees it

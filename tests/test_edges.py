@@ -102,3 +102,9 @@ def test_relative_paths_use_signoff_dir(tmp_path, cases_dir):
     assert result.returncode == 0, result.stderr
     result = run("edges.py", "band", "two_pole.raw", cwd=tmp_path, env=env)
     assert result.returncode != 0
+
+
+def test_rising_edges_are_interpolated():
+    time = np.arange(0.0, 10.0)
+    wave = np.array([0, 0, 2, 2, 0, 0, 0, 4, 4, 0], dtype=float)
+    assert np.allclose(edges.rising(time, wave, 1.0), [1.5, 6.25])
