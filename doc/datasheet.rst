@@ -449,7 +449,7 @@ Input-referred noise density, noise bench at tt, 125 °C (the row's condition) a
 .. image:: trim_search.png
    :alt: oscillator frequency and trial code against time during the trim search
 
-Oscillator frequency over sixteen periods (upper) and the trial code (lower) during the search, trim bench at the three corners, ``make plots``. The transient's 1.5 ns step reads the oscillator about 0.9% slow.
+Oscillator frequency over sixteen periods (upper) and the trial code (lower) during the search, trim bench of the sign-off run at the three corners, drawn by scripts/plots.py (``make plots`` runs the same bench and redraws it). The transient's 1.5 ns step reads the oscillator about 0.9% slow.
 
 Mismatch
 --------

@@ -138,7 +138,7 @@ The trim bench runs the search in a transient of the whole filter, with trimcal'
 | Oscillator current once off, µA | ≤ 1 (own row) | 0.0003 | 0.0001 | 0.060 |
 | Oscillator node swing a side once off, mV | ≤ 5 (own row) | 0.112 | 0.042 | 0.0006 |
 
-Untrimmed, the same corners give upper edges of 38.53, 31.72 and 47.29 MHz. In 30 mismatch samples at slow_cold (`make trim-mismatch30`) the search puts 30 of 30 inside both locked windows, against 23 of 30 in the untrimmed ac run (`make mismatch30`), and 29 of 30 inside both calibrated windows, with upper edges of 34.21 to 39.65 MHz. 29 of those samples end on code 111, the top of the trim range. With cal taken low and high again while a 10 MHz tone runs through the filter (`make trim-toggle`, tt), both searches find code 100 and the tone's output moves by 0.15 dB over the run. The transient uses a sine reference and a 1.5 ns step, at which the oscillator reads 0.9% slow against the tosc bench at tt, so the ratio row takes its tt value from the trim bench itself.
+Untrimmed, the same corners give upper edges of 38.53, 31.72 and 47.29 MHz. In 30 mismatch samples at slow_cold (`make trim-mismatch30`) the search puts 30 of 30 inside both locked windows, against 23 of 30 in the untrimmed ac run (`make mismatch30`), and 29 of 30 inside both calibrated windows, with upper edges of 34.21 to 39.65 MHz. 29 of those samples end on code 111, the top of the trim range. With cal taken low and high again while a 10 MHz tone runs through the filter (`make trim-toggle`, tt), both searches find code 100 and the tone's output moves by 0.15 dB over the run. The transient uses a sine reference and a 1.5 ns step, at which the oscillator reads 0.9% slow against the tosc bench at tt (copies of the search deck at tt, 2.5 to 6 µs, at 1, 1.5 and 2 ns steps), so the ratio row takes its tt value from the trim bench itself.
 
 The oscillator alone, in the tosc bench of the sign-off run:
 
