@@ -186,7 +186,7 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model and the search logic, Yosys with read_slang for the logic view, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. signoff/biquad_hf.toml ends SIGNOFF PASS. signoff/subgem.toml ends SIGNOFF OPEN: every locked row is met at the three corners, the two trim rows and the two logic rows included, except the three rows of the search logic's flow, which is not built yet. These stand on signoff/pending, beside the budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings at the end of the trim range, a second state of the Q loop in one start-up sample at fast_hot, the oscillator's spread under mismatch) and the parts not built yet. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 22 min 21 s, of which the spec check of the sign-off run took 1116 s; the trim bench's search transient, about 20 minutes a corner on one core, sets that time.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model and the search logic, Yosys with read_slang for the logic view, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. signoff/biquad_hf.toml ends SIGNOFF PASS. signoff/subgem.toml ends SIGNOFF OPEN: every locked row is met at the three corners, the two trim rows and the two logic rows included, except the three rows of the search logic's flow, which is not built yet. These stand on signoff/pending, beside the budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings at the end of the trim range, a second state of the Q loop in one start-up sample at fast_hot, the oscillator's spread under mismatch) and the parts not built yet. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 21 min 16 s, of which the spec check of the sign-off run took 1050 s; the trim bench's search transient, about 20 minutes a corner on one core, sets that time.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
