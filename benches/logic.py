@@ -27,7 +27,7 @@ vprebias prebias 0 0
 vtrim2 trim2 0 {trim2}
 vtrim1 trim1 0 {trim1}
 vtrim0 trim0 0 {trim0}
-xcal dvdd 0 refclk cal osc_clk rail_good osc_en code2 code1 code0 cal_done trimcal
+xcal dvdd 0 refclk cal osc_clk rail_good 0 osc_en code2 code1 code0 cal_done trimcal
 xsel vdd 0 dvdd vbp trim0 trim1 trim2 cal code2 code1 code0 osc_en prebias sel0 sel1 sel2 osc_run rail_good trimsel
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ module logic_testbench;
   logic cal;
   logic osc_clk = 1'b0;
   logic rail_good = 1'b1;
+  logic pd = 1'b0;
   logic osc_en, cal_done;
   logic [2:0] code;
 
@@ -26,7 +27,7 @@ module logic_testbench;
   int unknown_outputs = 0;
 
   trimcal dut (
-    .refclk(refclk), .cal(cal), .osc_clk(osc_clk), .rail_good(rail_good),
+    .refclk(refclk), .cal(cal), .osc_clk(osc_clk), .rail_good(rail_good), .pd(pd),
     .osc_en(osc_en), .code(code), .cal_done(cal_done)
   );
 
@@ -40,7 +41,7 @@ module logic_testbench;
   bit power_checked = 1'b0;
 
   trimcal power (
-    .refclk(power_ref), .cal(power_cal), .osc_clk(power_osc), .rail_good(1'b1),
+    .refclk(power_ref), .cal(power_cal), .osc_clk(power_osc), .rail_good(1'b1), .pd(1'b0),
     .osc_en(power_en), .code(power_code), .cal_done(power_done)
   );
 
@@ -211,6 +212,26 @@ module logic_testbench;
     check_result(what, elapsed + 1000, SEARCH_LIMIT, 3'b000, 1'b0);
   endtask
 
+  // a search interrupted by pd ends on the code of an uninterrupted one
+  task automatic interrupted_at(input real percent, input realtime delay, input realtime width);
+    realtime elapsed;
+    logic [2:0] expected;
+    string what;
+    what = $sformatf("offset %+0.1f%%, pd %0.1f us after cal for %0.2f us", percent, delay / 1e3, width / 1e3);
+    offset = 1.0 + percent / 100.0;
+    start_search();
+    wait_done(SEARCH_LIMIT, elapsed);
+    expected = code;
+    start_search();
+    #(delay) pd = 1'b1;
+    #(3 * REF_PERIOD + 10);
+    check(osc_en === 1'b0 && code === 3'b100 && cal_done === 1'b0,
+          $sformatf("%s: osc_en %b, code %b, cal_done %b in power-down", what, osc_en, code, cal_done));
+    #(width - 3 * REF_PERIOD - 10) pd = 1'b0;
+    wait_done(SEARCH_LIMIT, elapsed);
+    check_result(what, elapsed, SEARCH_LIMIT, expected, 1'b1);
+  endtask
+
   realtime elapsed;
   realtime mark;
 
@@ -280,9 +301,26 @@ module logic_testbench;
     while ($realtime - mark < 10e3) begin
       #10;
       check(dut.state != dut.COUNTING, "late rail good: count before the rail is good");
+      check(osc_en === 1'b0, "late rail good: oscillator running before the rail is good");
     end
     rail_good = 1'b1;
     finish_search("late rail good");
+
+    // power-down inside the first count, the second count and a settle
+    interrupted_at(-12.0, 3.0e3, 1.0e3);
+    interrupted_at(0.0, 3.0e3, 0.2e3);
+    interrupted_at(7.0, 9.5e3, 2.0e3);
+    interrupted_at(17.0, 8.0e3, 5.0e3);
+
+    // power-down once the search is done keeps the code
+    offset = 0.92;
+    start_search();
+    wait_done(SEARCH_LIMIT, elapsed);
+    mark = $realtime;
+    pd = 1'b1;
+    check_hold("power-down after the search", code);
+    pd = 1'b0;
+    check_hold("wake-up after the search", code);
 
     // rail good dropping inside the search
     offset = 1.05;

@@ -7,7 +7,7 @@ xq vdd vss vreg vq vbn vbp vc qdrive_a qdrive_b qref_a qref_b prebias qgate qgat
 * trim search
 xsel vdd vss dvdd vbp trim0 trim1 trim2 cal code2 code1 code0 osc_en prebias sel0 sel1 sel2 osc_run rail_good trimsel
 xosc vdd vss vreg vq dvdd osc_run osc_hi osc_lo osc_clk tosc
-xcal dvdd vss refclk cal osc_clk rail_good osc_en code2 code1 code0 cal_done trimcal
+xcal dvdd vss refclk cal osc_clk rail_good vss osc_en code2 code1 code0 cal_done trimcal
 
 xlf inp inn n1p n1n vreg vq vss biquad_lf
 xhf n1p n1n n2p n2n vreg vq vss biquad_hf

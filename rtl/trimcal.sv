@@ -13,6 +13,7 @@ module trimcal #(
   input  logic cal,
   input  logic osc_clk,
   input  logic rail_good,
+  input  logic pd,
   output logic osc_en,
   output logic [2:0] code,
   output logic cal_done
@@ -58,19 +59,22 @@ module trimcal #(
   // crossings into the reference domain
   logic [2:0] divided_sync;
   logic [1:0] rail_sync;
-  logic divided_edge, rail_ok;
+  logic [1:0] pd_sync;
+  logic divided_edge, awake;
 
   always_ff @(posedge refclk or negedge reset_n)
     if (!reset_n) begin
       divided_sync <= '0;
       rail_sync <= '0;
+      pd_sync <= '1;
     end else begin
       divided_sync <= {divided_sync[1:0], divider[3]};
       rail_sync <= {rail_sync[0], rail_good};
+      pd_sync <= {pd_sync[0], pd};
     end
 
   assign divided_edge = divided_sync[1] & ~divided_sync[2];
-  assign rail_ok = rail_sync[1];
+  assign awake = rail_sync[1] & ~pd_sync[1];
 
   // count window and decision
   state_t state;
@@ -109,12 +113,13 @@ module trimcal #(
       period_min <= '1;
       period_max <= '0;
       window_count <= '0;
-    end else if (state != DONE && !rail_ok) begin
-      // a rail that drops restarts the search
+    end else if (state != DONE && !awake) begin
+      // power-down or a rail that is not good stops the oscillator, and the search starts again
+      // from 100 with a full settle once both clear. a finished search keeps its code.
       state <= SETTLING;
       code <= 3'b100;
       trial <= 3'b100;
-      osc_en <= 1'b1;
+      osc_en <= 1'b0;
       settle_count <= '0;
     end else begin
       case (state)
