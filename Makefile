@@ -12,7 +12,7 @@ CROSS := signoff sim signoff/review/crossings.toml
 REVIEW := build/review
 CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: rtl sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic trim-mismatch30 trim-crossings trim-toggle clean
+.PHONY: rtl flow flow-plot sim check test signoff venv plots layout layout-plot review section replica-op gm-mismatch trim-supply open-trim mismatch30 crossings linearity logic trim-mismatch30 trim-crossings trim-toggle clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed:
@@ -41,6 +41,19 @@ $(RTL)/trimcal.json: rtl/trimcal.sv
 $(RTL)/trimcal.spice: $(RTL)/trimcal.json scripts/logic_view.py
 	python3 scripts/logic_view.py $< $@
 
+# trimcal through the kit's stock OpenROAD flow; the benches take its routed netlist
+FLOW := build/flow
+FLOW_RESULTS := $(FLOW)/results/sky130hd/trimcal/base
+flow: $(FLOW)/trimcal.v
+
+$(FLOW)/trimcal.v: rtl/trimcal.sv $(wildcard flow/*) scripts/verilog_ports.py
+	flow/run.sh
+
+# the picture leaves out boundaries, wells and implants
+flow-plot: venv flow
+	$(KLAYOUT_PYTHON) layout/plot.py $(FLOW_RESULTS)/6_final.gds doc/trimcal_layout.png --width 640 --height 640 \
+	  --hide 236/0,81/4,235/4,78/44,95/20,93/44,94/20,64/20,64/59,122/16,83/44,66/44,66/15
+
 test: venv
 	$(VENV)/bin/python -m pytest -q -rs tests
 
@@ -50,7 +63,7 @@ layout: venv
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/biquad_hf.gds doc/biquad_hf_layout.png
 
-signoff: venv layout rtl
+signoff: venv layout rtl flow
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -60,7 +73,7 @@ signoff: venv layout rtl
 check: test signoff
 
 # trim search logic against the oscillator model, in Icarus
-logic: venv
+logic: venv flow
 	$(SIM) logic --samples 0
 
 # runs kept outside sign-off, recorded in doc/design_review.rst
@@ -139,7 +152,7 @@ crossings: venv
 	exit $$status
 
 # the trim search: 30 mismatch samples at slow_cold, then the passive crossings
-trim-mismatch30: venv layout rtl
+trim-mismatch30: venv layout rtl flow
 	@$(RECORD); out=$(REVIEW)/trim30_slow_cold; \
 	record $$out.log $(SIM) trim --corner slow_cold --samples 30 -j 7 --out $$out; \
 	python3 scripts/review.py spread $$out --bench trim --corner slow_cold --samples 30 \
@@ -148,11 +161,11 @@ trim-mismatch30: venv layout rtl
 	  --config signoff/subgem.toml --row trim_lower_calibrated --row trim_upper_calibrated \
 	  --row trim_code_error --row trim_search_time || status=1; exit $$status
 
-trim-toggle: venv layout rtl
+trim-toggle: venv layout rtl flow
 	@$(RECORD); out=$(REVIEW)/trim_toggle; \
 	record $$out.log $(CROSS) trim_toggle --corner tt --samples 0 --out $$out; exit $$status
 
-trim-crossings: venv layout rtl
+trim-crossings: venv layout rtl flow
 	@$(RECORD); out=$(REVIEW)/trim_passive; \
 	record $$out.log $(CROSS) trim --corner passive_hot,passive_cold --samples 0 -j 2 --out $$out; exit $$status
 
@@ -161,7 +174,7 @@ PLOTS := build/plots
 
 # the power row's 20 mW holds at tt only, so the fast_hot start-up run misses it and signoff
 # exits 1; only a run that gives no figures stops the plots
-plots: venv layout rtl
+plots: venv layout rtl flow
 	@$(RECORD); mkdir -p $(PLOTS); \
 	record $(PLOTS)/corners.log $(SIM) ac startup --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
 	  --out $(PLOTS)/corners; \

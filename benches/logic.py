@@ -4,8 +4,11 @@ import re
 import subprocess
 import sys
 
+from trim import BenchError, compile_netlist, cosim_cell
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = [os.path.join(ROOT, "rtl", "trimcal.sv"), os.path.join(ROOT, "benches", "logic.sv")]
+RTL = os.path.join(ROOT, "rtl", "trimcal.sv")
+TESTBENCH = os.path.join(ROOT, "benches", "logic.sv")
 FIGURES = ("logic.failures", "logic.unknown_outputs")
 FIGURE_LINE = re.compile(r"^(logic\.\w+) = (-?\d+(?:\.\d+)?)$")
 PINS = 0b011
@@ -45,43 +48,52 @@ def fail(message):
     return 1
 
 
-def main():
-    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
-    os.makedirs(folder, exist_ok=True)
-    binary = os.path.join(folder, "logic.vvp")
-
-    try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-s", "logic_testbench", "-o", binary] + SOURCES,
-                                  capture_output=True, text=True)
-    except OSError as error:
-        return fail(f"cannot run iverilog: {error}")
+def compile_rtl(folder):
+    binary = os.path.join(folder, "logic_rtl.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "logic_testbench", "-o", binary, RTL, TESTBENCH],
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
-        return fail(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+        raise RuntimeError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+    return binary
 
+
+def testbench(folder, view, binary):
     simulated = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "logic.log"), "w") as log:
+    with open(os.path.join(folder, f"logic_{view}.log"), "w") as log:
         log.write(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
-        return fail(f"vvp failed:\n{simulated.stdout}{simulated.stderr}")
+        raise RuntimeError(f"vvp failed on the {view}:\n{simulated.stdout}{simulated.stderr}")
 
     counts = {}
     for line in simulated.stdout.splitlines():
         match = FIGURE_LINE.match(line.strip())
         if match:
             counts[match.group(1)] = int(float(match.group(2)))
-        print(line, file=sys.stderr)
-    found = set(counts)
-
-    missing = [name for name in FIGURES if name not in found]
+        print(f"{view}: {line}", file=sys.stderr)
+    missing = [name for name in FIGURES if name not in counts]
     if missing:
-        return fail(f"the testbench printed no {', '.join(missing)}")
+        raise RuntimeError(f"the testbench printed no {', '.join(missing)} on the {view}")
+    return counts["logic.failures"], counts["logic.unknown_outputs"]
 
+
+def main():
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
+    os.makedirs(folder, exist_ok=True)
+
+    # the same testbench on the RTL and on the routed netlist
+    results = {}
     try:
-        interface_failures, interface_unknown = interface(folder)
-    except RuntimeError as error:
+        results["rtl"] = testbench(folder, "rtl", compile_rtl(folder))
+        netlist = compile_netlist(folder, "logic_netlist.vvp", "logic_testbench", [TESTBENCH])
+        results["netlist"] = testbench(folder, "netlist", netlist)
+        results["interface"] = interface(folder)
+    except (RuntimeError, BenchError, OSError) as error:
         return fail(str(error))
-    print(f"failures = {counts['logic.failures'] + interface_failures}")
-    print(f"unknown_outputs = {counts['logic.unknown_outputs'] + interface_unknown}")
+
+    for view, (failures, unknown) in results.items():
+        print(f"logic: {view}, {failures} failures, {unknown} unknown outputs", file=sys.stderr)
+    print(f"failures = {sum(failures for failures, _ in results.values())}")
+    print(f"unknown_outputs = {sum(unknown for _, unknown in results.values())}")
     return 0
 
 
@@ -93,12 +105,7 @@ def interface(folder):
                            " for the reset co-simulation through trimsel; run the bench with signoff sim")
     vdd, dvdd = float(settings["vdd"]), float(settings["dvdd"])
 
-    binary = os.path.join(folder, "trimcal.vvp")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, SOURCES[0]], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog failed on trimcal:\n{compiled.stderr}")
-    with open(os.path.join(ROOT, "cells", "trimcal.spice")) as handle:
-        cell = handle.read().replace("$ROOT/build/rtl/trimcal.vvp", binary)
+    cell = cosim_cell(compile_netlist(folder))
 
     nets = list(LOGIC_NETS) + list(VDD_NETS)
     measures = "\n".join(f"meas tran {net}_v find v({net}) at={INTERFACE_TIME}" for net in nets)

@@ -6,6 +6,11 @@ module logic_testbench;
   parameter real CODE_DELAY = 200.0;
   parameter real SEARCH_LIMIT = 40e3;
   parameter real RESOLUTION = 0.0064;
+  // trimcal's settle in reference cycles and its divider of the oscillator
+  parameter int SETTLE = 32;
+  parameter int DIVIDE = 16;
+  // the gate netlist takes cal to its outputs through unit-delay cells and reset buffers
+  parameter real RESET_DELAY = 10.0;
 
   logic refclk = 1'b0;
   logic cal;
@@ -186,8 +191,22 @@ module logic_testbench;
     check_result(what, elapsed, SEARCH_LIMIT, 3'b000, 1'b0);
   endtask
 
-  task automatic wait_periods(input int count);
-    wait (dut.state == dut.COUNTING && dut.started && dut.periods == 4'(count));
+  // the ports show neither the count window nor its divided periods, so both are followed on the
+  // clocks: a count starts at the first divided edge after a settle of SETTLE reference cycles
+  task automatic wait_count(input int periods);
+    repeat (SETTLE) @(posedge refclk);
+    repeat (DIVIDE * (periods + 1)) @(posedge osc_clk);
+  endtask
+
+  task automatic wait_first_count(input int periods);
+    wait (osc_en === 1'b1);
+    wait_count(periods);
+  endtask
+
+  // a window measured again settles from the divided edge that closes it
+  task automatic wait_repeated_count(input int periods);
+    repeat (DIVIDE) @(posedge osc_clk);
+    wait_count(periods);
   endtask
 
   task automatic check_quiet(input string what, input realtime span, input logic [2:0] held);
@@ -238,7 +257,7 @@ module logic_testbench;
   initial begin
     // reset with neither clock running, then with both
     #1 cal = 1'b0;
-    #0.1 reset_seen = 1'b1;
+    #(RESET_DELAY) reset_seen = 1'b1;
     check_reset("reset without clocks");
     #500 check_reset("reset without clocks, 500 ns on");
     refclk_running = 1'b1;
@@ -287,7 +306,7 @@ module logic_testbench;
     // oscillator stalling inside a count
     offset = 0.90;
     start_search();
-    wait_periods(8);
+    wait_first_count(8);
     stalled = 1'b1;
     check_quiet("stalled inside a count", 20e3, 3'bxxx);
     stalled = 1'b0;
@@ -300,7 +319,8 @@ module logic_testbench;
     mark = $realtime;
     while ($realtime - mark < 10e3) begin
       #10;
-      check(dut.state != dut.COUNTING, "late rail good: count before the rail is good");
+      check(code === 3'b100 && cal_done === 1'b0,
+            $sformatf("late rail good: code %b, cal_done %b before the rail is good", code, cal_done));
       check(osc_en === 1'b0, "late rail good: oscillator running before the rail is good");
     end
     rail_good = 1'b1;
@@ -334,10 +354,10 @@ module logic_testbench;
     // reference clock stopping for 3 cycles inside a count, then for 20 us
     offset = 1.15;
     start_search();
-    wait_periods(5);
+    wait_first_count(5);
     #13 refclk_running = 1'b0;
     #(3 * REF_PERIOD) refclk_running = 1'b1;
-    wait_periods(10);
+    wait_repeated_count(10);
     #13 refclk_running = 1'b0;
     check_quiet("reference clock stopped", 20e3, 3'bxxx);
     refclk_running = 1'b1;
@@ -347,14 +367,14 @@ module logic_testbench;
     offset = 0.85;
     start_search();
     #12.3e3 cal = 1'b0;
-    #0.5 check_reset("cal low inside a search");
+    #(RESET_DELAY) check_reset("cal low inside a search");
     #500 check_reset("cal low inside a search, 500 ns on");
     cal = 1'b1;
     #1000 check(code === 3'b100 && osc_en === 1'b1,
                 $sformatf("new search: code %b, osc_en %b", code, osc_en));
     #11.3e3 refclk_running = 1'b0;
     #5 cal = 1'b0;
-    #0.5 check_reset("cal low inside a search, reference clock stopped");
+    #(RESET_DELAY) check_reset("cal low inside a search, reference clock stopped");
     #2000 check_reset("cal low inside a search, reference clock stopped, 2 us on");
     refclk_running = 1'b1;
     #0.5 cal = 1'b1;
@@ -366,7 +386,7 @@ module logic_testbench;
     // final reset
     wait (power_checked);
     cal = 1'b0;
-    #0.5 check_reset("final reset");
+    #(RESET_DELAY) check_reset("final reset");
     #1000 check_reset("final reset, 1 us on");
 
     $display("longest search: %0.2f us", longest / 1e3);

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search of the whole filter, with trimcal's RTL co-simulated in Icarus.
+"""Trim search of the whole filter, with trimcal's routed netlist co-simulated in Icarus.
 
 The search runs in a transient with cal rising after the operating point. Its found code then
 drives the trim pins of a second deck, with cal low, and the ac analysis runs at that code and
@@ -19,6 +19,13 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import edges  # noqa: E402
 import rawfile  # noqa: E402
+import verilog_ports  # noqa: E402
+
+RTL = os.path.join(ROOT, "rtl", "trimcal.sv")
+NETLIST = os.path.join(ROOT, "build", "flow", "trimcal.v")
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+# functional cell models at 1 ns a cell, because zero-delay clock buffers let flops race their data
+MODEL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 
 REFCLK_PERIOD = 40e-9
 CAL_RISE = 1e-6
@@ -75,12 +82,37 @@ def echoed(log, name):
     return float(match[1])
 
 
-def compile_rtl(folder):
-    binary = os.path.join(folder, "trimcal.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "rtl", "trimcal.sv")],
-                            capture_output=True, text=True)
+def port_list(ports):
+    return ", ".join(f"{direction} {name}[{size}]" for name, direction, size in ports)
+
+
+def compile_netlist(folder, name="trimcal.vvp", top="trimcal", sources=()):
+    """Compiles the routed netlist of trimcal with the kit's cell models, and any further sources."""
+    if not os.path.isfile(NETLIST):
+        raise BenchError(f"no routed netlist {NETLIST}; make flow builds it")
+    models = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    libraries = [os.path.join(models, model) for model in CELL_MODELS]
+    missing = [path for path in libraries if not os.path.isfile(path)]
+    if missing:
+        raise BenchError("no cell models " + ", ".join(missing) + " (is PDK_ROOT set?)")
+
+    # d_cosim maps its ports by order
+    try:
+        with open(RTL) as handle:
+            expected = verilog_ports.rtl_ports(handle.read(), "trimcal")
+        with open(NETLIST) as handle:
+            found = verilog_ports.netlist_ports(handle.read(), "trimcal")
+    except verilog_ports.PortError as error:
+        raise BenchError(f"ports of trimcal: {error}") from error
+    if found != expected:
+        raise BenchError(f"the netlist's ports ({port_list(found)}) differ from the RTL's "
+                         f"({port_list(expected)}); make flow builds the netlist again")
+
+    binary = os.path.join(folder, name)
+    result = subprocess.run(["iverilog", "-g2012", *MODEL_DEFINES, "-s", top, "-o", binary,
+                             *libraries, NETLIST, *sources], capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError("iverilog failed: " + result.stderr.strip())
+        raise BenchError("iverilog failed: " + (result.stdout + result.stderr).strip())
     return binary
 
 
@@ -382,7 +414,7 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
     header, netlist = os.path.abspath(args.header), os.path.abspath(args.netlist)
     try:
-        binary = compile_rtl(folder)
+        binary = compile_netlist(folder)
         if args.toggle:
             run_deck(folder, "toggle.sp", toggle_deck(header, netlist, args.vdd, args.dvdd, binary))
             figures = toggle_figures(os.path.join(folder, "toggle.raw"), args.dvdd)
