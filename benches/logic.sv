@@ -9,7 +9,7 @@ module logic_testbench;
   // trimcal's settle in reference cycles and its divider of the oscillator
   parameter int SETTLE = 32;
   parameter int DIVIDE = 16;
-  // the gate netlist takes cal to its outputs through unit-delay cells and reset buffers
+  // the gate netlist takes cal to its outputs through about four cells of 1 ns
   parameter real RESET_DELAY = 10.0;
 
   logic refclk = 1'b0;

@@ -35,6 +35,11 @@ TAIL = 1e-6
 # 2 ns steps (2.5 to 6 us, against 38.87 MHz in the tosc bench); the ratio's tt value below comes
 # from this bench at the same step, so the step's error cancels in the ratio row
 MAX_STEP = "1.5n"
+# ngspice can reject a step after Icarus has run the netlist's unit-delay cells past it, and the
+# shim then reports a time reversal. The logic saw its inputs that much late, which is harmless
+# while it stays under the transient's own step.
+REVERSAL = re.compile(r"time reversal \((\S+)->(\S+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 1.5e-9
 
 # ac bench at tt, code 100: signoff sim signoff/subgem.toml ac --corner tt --samples 0
 TT_UPPER_MHZ = 38.533
@@ -63,9 +68,17 @@ def ngspice(folder, deck):
     with open(os.path.join(folder, deck.replace(".sp", ".log")), "w") as handle:
         handle.write(log)
     errors = [line for line in log.splitlines()
-              if re.search(r"\berror\b|mismatched|fatal|singular|timestep too small", line, re.I)]
+              if re.search(r"\berror\b|mismatched|fatal|singular|timestep too small", line, re.I)
+              and not REVERSAL.search(line)]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice {deck} failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+
+    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
+    if reversals:
+        print(f"trim: {deck}: {len(reversals)} steps rejected behind the co-simulated logic, "
+              f"by {max(reversals) * 1e12:.0f} ps at most")
+        if max(reversals) > REVERSAL_LIMIT:
+            raise BenchError(f"ngspice {deck}: a step rejected {max(reversals) * 1e9:.2f} ns behind the logic")
     return log
 
 
