@@ -1,7 +1,7 @@
 Subgem datasheet
 ================
 
-Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz in SKY130, built at transistor level for the receive path of a wired broadband transceiver. It takes a differential signal through a 50 Ω source and drives two loads of 2 pF and 10 kΩ through PMOS source followers. It is built for a chip supply of 2.5 to 5.0 V and a temperature of −40 to 125 °C. The band holds untrimmed at the three corners of the operating conditions, while three crossings outside them need a trim code (see Crossings), which a search against a reference clock can also find (see Trim search).
+Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz in SKY130, built at transistor level for the receive path of a wired broadband transceiver. It takes a differential signal through a 50 Ω source and drives two loads of 2 pF and 10 kΩ through PMOS source followers. It is built for a chip supply of 2.5 to 5.0 V and a temperature of −40 to 125 °C. Untrimmed, the band holds at the three corners of the operating conditions. At the other temperature end of the fast and slow corners the lower edge misses its window, at 2.597 MHz (ff, −40 °C) and 1.4995 MHz (ss, 125 °C) in the sign-off run, and both edges miss at two passive crossings (see Band at the temperature ends and Crossings). A trim code brings each back, and at the passive crossings a search against a reference clock finds it (see Crossings and Trim search).
 
 Every transconductor is a Nauta inverter unit pair, whose gm follows (vreg + Vtp − Vtn)·sqrt(βn·βp). The inverter rail vreg is therefore the tuning input. A replica Nauta array is held to the conductance of a res_high_po reference string by a degenerated five-transistor error amplifier, which drives a thick-oxide PMOS pass device from the chip supply, so each section frequency is set by a resistor and a MIM capacitor. The loop holds a unit at 385 µS.
 
@@ -313,6 +313,42 @@ The figures below are taken at one condition each.
      - schematic
      - ``signoff run signoff/subgem.toml``
 
+Band at the temperature ends
+----------------------------
+
+slow_cold and fast_hot put each passive corner at the temperature end where the reference's temperature coefficient partly cancels it. The sign-off run also holds the band at the other end of both corners, each with its own passives, untrimmed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Lower edge, MHz
+     - Upper edge, MHz
+     - Ripple, dB
+     - Netlist
+   * - ff, −40 °C, res and cap low, 2.5 V
+     - 2.5945, not met
+     - 49.30
+     - 0.95
+     - schematic
+   * - ff, −40 °C, res and cap low, 5.0 V
+     - 2.5974, not met
+     - 49.45
+     - 0.93
+     - schematic
+   * - ss, 125 °C, res and cap high, 2.5 V
+     - 1.4995, not met
+     - 30.008
+     - 1.20
+     - schematic
+   * - ss, 125 °C, res and cap high, 5.0 V
+     - 1.5004
+     - 30.04
+     - 1.21
+     - schematic
+
+The lower edge misses its window at the cold end of the fast corner, and by 0.03% at the hot end of the slow corner at 2.5 V. res_high_po and the MIM alone span 1.674:1 at their corners, against the window's 1.667:1, and the reference's temperature coefficient widens the spread at these ends to 1.732:1, so no centring meets both. Three recorded attempts that narrowed the spread moved slow_cold or fast_hot towards the window and cost more than a tenth of their untrimmed mismatch yield, so the circuit is unchanged (failure note "Untrimmed lower edge at the temperature ends of the slow and fast corners"). Code 011 brings the fast corner's cold end back to 2.460 MHz, and code 101 the slow corner's hot end to 1.578 MHz (ac bench at each code, 2.5 V).
+
 Supply power
 ------------
 
@@ -549,6 +585,7 @@ Figures not met
 The following are not met. Each also stands on the project's pending list.
 
 - Edge σ from mismatch is 2.63% (lower) and 3.39% (upper) at tt (``make mismatch30``) against the 2% budget that the corner margin allows. The rail replica and the Q replica hold the largest shares. Power is spent (13.8 mW of the 14 mW budget at tt), so neither replica can take more copies. At slow_cold 29 lower and 24 upper edges of 30 lie inside their windows, and at fast_hot 27 and 30 of 30.
+- Untrimmed, the lower edge misses its window at the cold end of the fast corner and the hot end of the slow corner, and three recorded attempts found no mend that keeps the untrimmed yield at slow_cold and fast_hot (Band at the temperature ends).
 - The rail replica's share of gm mismatch is 1.55% σ in 30 samples of the gm bench at tt against its 1.5% budget.
 - vq has no absolute ceiling. The Q loop limits vq only through the replica's state. In the 30-sample run at fast_hot vq reaches at most 1.714 V, and the crossing at ss, 125 °C, res low and 5.0 V needs 1.786 V, both under the 1.8 V rating of the tuning pfets, but a larger Q replica offset would not be held. A bandgap ceiling was built and taken out again because it cut the Q loop's phase margin at that crossing.
 

@@ -96,6 +96,15 @@ Every figure below is from the sign-off run `signoff run signoff/subgem.toml` th
 | Lower edge on the model, MHz | 1.5 to 2.5 (own row) | 1.949 | 1.569 | 2.412 |
 | Upper edge on the model, MHz | 30 to 50 (own row) | 38.21 | 31.60 | 46.74 |
 
+Untrimmed, the lower edge misses its window at the other temperature end of the fast and slow corners, each with its own passives. These rows of the sign-off run stand on signoff/pending, out of reach after three recorded attempts (failure note "Untrimmed lower edge at the temperature ends of the slow and fast corners"):
+
+| Condition | Lower edge, MHz | Upper edge, MHz | Ripple, dB |
+|---|---|---|---|
+| ff, −40 °C, res and cap low, 2.5 V | 2.5945 | 49.30 | 0.95 |
+| ff, −40 °C, res and cap low, 5.0 V | 2.5974 | 49.45 | 0.93 |
+| ss, 125 °C, res and cap high, 2.5 V | 1.4995 | 30.008 | 1.20 |
+| ss, 125 °C, res and cap high, 5.0 V | 1.5004 | 30.04 | 1.21 |
+
 | Figure | Limit | Value | Condition |
 |---|---|---|---|
 | Upper edge shift, 2.5 to 5.0 V | ≤ 2% | 0.14% | tt |
