@@ -191,9 +191,9 @@ Every figure of the table below is from the sign-off run ``signoff run signoff/s
      - extracted
    * - Rail within 1% after a 1 µs supply ramp, µs
      - ≤ 5
-     - 2.69
-     - 4.27
-     - 2.27
+     - 1.94
+     - 2.96
+     - 1.84
      - schematic
    * - Rail peak, V
      - ≤ 1.95
@@ -209,15 +209,15 @@ Every figure of the table below is from the sign-off run ``signoff run signoff/s
      - schematic
    * - Reference current within 5%, µs
      - ≤ 5
-     - 1.54
-     - 4.51
-     - 1.27
+     - 1.49
+     - 2.18
+     - 1.05
      - schematic
    * - vq within 1% after the ramp, µs
      - ≤ 5 (own)
-     - 3.08
-     - 4.47
-     - 2.38
+     - 2.31
+     - 3.13
+     - 1.95
      - schematic
    * - Highest vq, equal to its settled value, V
      - ≤ 1.8 (own)
@@ -373,7 +373,7 @@ Power is drawn from vdd with both outputs loaded, averaged over the last microse
 Trim
 ----
 
-Three static pins select Kelvin taps of the reference string through a three-level tree of g5v0d10v5 switches, which carry no DC current. Open pins are held at code 100 by long-channel pulls, and ``make open-trim`` gives 1.945 and 38.69 MHz with the pins left open, the same as with the pins driven. ``make trim-supply`` gives an upper edge shift from 2.5 to 5.0 V of 0.19%, 0.36% and 0.94% at codes 000, 100 and 111 (tt).
+Three static pins select Kelvin taps of the reference string through a three-level tree of g5v0d10v5 switches, which carry no DC current. Open pins are held at code 100 by long-channel pulls, and ``make open-trim`` gives 1.945 and 38.69 MHz with the pins left open, the same as with the pins driven. ``make trim-supply`` gives an upper edge shift from 2.5 to 5.0 V of 0.15%, 0.14% and 0.20% at codes 000, 100 and 111 (tt).
 
 Trim search
 -----------
