@@ -1,6 +1,6 @@
 # Subgem
 
-Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz, built at transistor level on SKY130 for the receive path of a wired broadband transceiver. The transconductors are Nauta inverter cells. Their gm follows (vreg + Vtp − Vtn)·sqrt(βn·βp), so the inverter rail vreg is used as the tuning input. A replica Nauta array is held to the conductance of a res_high_po string by a degenerated five-transistor error amplifier, which drives a thick-oxide PMOS pass device from the chip supply. Each section frequency is then set by a resistor and a MIM capacitor, and the band holds across a 2.5 to 5.0 V chip supply and −40 to 125 °C.
+Subgem is a fourth-order, 1 dB ripple Chebyshev gm-C band-pass filter for 2 to 40 MHz, built at transistor level on SKY130 for the receive path of a wired broadband transceiver. The transconductors are Nauta inverter cells. Their gm follows (vreg + Vtp − Vtn)·sqrt(βn·βp), so the inverter rail vreg is used as the tuning input. A replica Nauta array is held to the conductance of a res_high_po string by a degenerated five-transistor error amplifier, which drives a thick-oxide PMOS pass device from the chip supply. Each section frequency is then set by a resistor and a MIM capacitor rather than by the supply and the thresholds, over a 2.5 to 5.0 V chip supply and −40 to 125 °C.
 
 The response is split into a high-pass and a low-pass section, close to the Chebyshev prototype's Q of 1.027 in both (0.994 and 1.011 at tt), with Q set by the capacitor ratio. The units' output conductance follows the corner, so the crossed inverters of every common-mode set are split into a fixed part on vreg and a tuning part on a second rail, vq. A Q replica in qtune, eight copies of a filter node pair, holds vq so that the node pair's dc gain equals a ratio of taps on the reference string. This is Nauta's separate supply for the crossed inverters, closed in a loop.
 
@@ -195,7 +195,7 @@ A self or crossed cell always sees its output at plus or minus its input, so its
 | `make linearity` | a transistor two-tone record of IM3 (benches/two_tone.sp, signoff/review/linearity.toml) beside the model bench, at the three corners |
 | `make plots` | runs the ac and startup benches at the three corners and the gm, thd and noise benches at tt, then redraws the datasheet's plots in doc/ with scripts/plots.py |
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model and the search logic, Yosys with read_slang for the logic view, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. signoff/biquad_hf.toml ends SIGNOFF PASS. signoff/subgem.toml ends SIGNOFF OPEN: every locked row is met at the three corners, the two trim rows and the two logic rows included, except the three rows of the search logic's flow, which is not built yet. These stand on signoff/pending, beside the budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings at the end of the trim range, a second state of the Q loop in one start-up sample at fast_hot, the oscillator's spread under mismatch) and the parts not built yet. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 21 min 16 s, of which the spec check of the sign-off run took 1050 s; the trim bench's search transient, about 20 minutes a corner on one core, sets that time.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and klayout (installed from PyPI into build/venv by the Makefile, with matplotlib for the plots), Icarus Verilog (iverilog and vvp) for the model and the search logic, Yosys with read_slang for the logic view, OpenROAD with the stock flow in `$FLOW_HOME` for the search logic's layout, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A row that fails while it stands on the pending list signoff/pending makes the run end SIGNOFF OPEN instead. signoff/biquad_hf.toml ends SIGNOFF PASS. signoff/subgem.toml ends SIGNOFF OPEN: every locked row is met at the three corners, the trim, logic and flow rows included, and only the own rows of the lower edge at the other temperature end of the slow and fast corners fail (see Results). These stand on signoff/pending, beside the budgets, concerns and crossings of the design review (edge σ, the replica's gm share, the ceiling of vq, the passive crossings at the end of the trim range, a second state of the Q loop in one start-up sample at fast_hot, the oscillator's spread under mismatch) and the parts not built yet. On 8 cores, `.ci/run` in a clean clone with an empty HOME took 13 min 24 s, of which the spec check of the sign-off run took 497 s; the trim bench's search transient, about 7 minutes a corner, is its longest run.
 
 Every row not met and every part not built yet stands in signoff/pending with its reason.
 
