@@ -13,7 +13,7 @@ A bound was taken first. The ac bench's run folders of those ends, rerun against
 Attempts
 --------
 
-Each attempt ran on a copy of the circuit outside the project, with ``signoff sim signoff/subgem.toml ac --corner tt,slow_cold,fast_hot --at temp=-40,27,125 --at vdd=2.5,5.0 --samples 0`` and with 30-sample ac runs at tt, slow_cold and fast_hot. For the 30-sample runs the string was moved to the end of replica and the replica instance to the end of the top level, in the attempt and in a copy of today's circuit alike, so that every other device took the same mismatch draw in both. On those draws today's circuit puts 30, 23 and 23 of 30 inside the lower, upper and both windows at slow_cold, and 25, 30 and 25 at fast_hot.
+Each attempt ran on a copy of the circuit outside the project. Attempts 1 and 2 ran ``signoff sim signoff/subgem.toml ac --corner tt,slow_cold,fast_hot --at temp=-40,27,125 --at vdd=2.5,5.0 --samples 0``, attempt 3 the same at slow_cold and fast_hot with ``--at temp=-40,125``. Every attempt ran 30-sample ac runs at slow_cold and fast_hot, and attempt 1 at tt too, where it left the edge σ at 2.79% and 3.59% against 2.87% and 3.70% on the same draws. For the 30-sample runs the string was moved to the end of replica and the replica instance to the end of the top level, in the attempt and in a copy of today's circuit alike, so that every other device took the same mismatch draw in both. On those draws today's circuit puts 30, 23 and 23 of 30 inside the lower, upper and both windows at slow_cold, and 25, 30 and 25 at fast_hot.
 
 1. Each 489 Ω segment of the string as five res_high_po of 5.73/0.5 µm in series (505.7 Ω, 58% in the heads), and the bridge at 31 copies of the reference current so that gm holds at tt. The segment's temperature coefficient falls from 0.39e-3 to 0.22e-3/K, and the drift at tt from 6.0% to 2.9%. The lower edge spans 1.5325 to 2.542 MHz (1.659:1), so the hot end of the slow corner holds and the cold end of the fast corner still misses, by 1.7%. The locked corners move out: fast_hot's lower edge from 2.413 to 2.441 MHz, slow_cold's upper edge from 31.72 to 31.38 MHz. On the same draws fast_hot keeps 21 of 30 lower edges inside (25 before) and 20 inside every window (25), and one sample's operating point takes the high vq state (2.766 V, ripple 2.37 dB). Left out, because it misses the row and worsens the untrimmed yield at fast_hot and the vq ceiling by more than a tenth.
 2. Attempt 1 with biquad_lf's capacitors 1.9% larger (C1 plates 30/57.97 µm, C2 plates 27.8/58.40 µm) to centre the lower edge. All four ends hold, with the lower edge at 1.5032 to 2.4933 MHz, 0.2% and 0.3% inside. slow_cold's lower edge falls to 1.522 MHz, and on the same draws 25 of 30 lower edges lie inside at slow_cold (30 before), 21 inside every window (23), while fast_hot keeps 27 and 26. Left out: the slow_cold yield is worse by a sixth.
